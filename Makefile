@@ -1,17 +1,21 @@
 SPEC ?= tests/cases/ldo.tcl
 WORKERS ?= $(shell nproc)
 
-.PHONY: all size layout test signoff clean
+.PHONY: all size layout check test signoff clean
 
 all:
 	$(MAKE) size
 	$(MAKE) layout
+	$(MAKE) check
 
 size:
 	tclsh capstan/capstan.tcl size $(SPEC) -workers $(WORKERS)
 
 layout:
 	tclsh capstan/capstan.tcl tile $(SPEC)
+
+check:
+	tclsh capstan/capstan.tcl check $(SPEC) -workers $(WORKERS)
 
 test:
 	tclsh tests/all.tcl

@@ -2,12 +2,12 @@
 # capstan: sizes, tiles and checks the LDO from a spec dict
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec ngspice corners decks netlist power comparators} {
+foreach part {spec ngspice corners decks netlist power comparators units audit check} {
     source [file join $root capstan $part.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: capstan.tcl size|tile SPEC ?-workers N?"
+    puts stderr "usage: capstan.tcl size|tile|check SPEC ?-workers N?"
     exit 2
 }
 
@@ -60,6 +60,77 @@ proc tile {spec} {
     exec magic -dnull -noconsole -rcfile $rc layout/tile.tcl < /dev/null >@ stdout 2>@ stderr
 }
 
+# Trip points at every corner from the sizing run, and over the mismatch
+# draw at tt; a failed invariant stops make unless signoff/pending lists it.
+proc check {spec source workers} {
+    global root
+    set build [file join build [dict get $spec name]]
+    set netlist [file join $build spice quantizer.spice]
+    if {![file isfile $netlist]} {
+        return -code error -errorcode CAPSTAN "check: no $netlist, run the size step first"
+    }
+    set corners [::capstan::spec::corners $spec]
+    set typical tt
+    if {$typical ni $corners} {
+        return -code error -errorcode CAPSTAN "check: the mismatch draw runs at $typical, which is not a corner of the spec"
+    }
+
+    # trip points
+    set trips [::capstan::check::read_trips [file join $build trips.txt]]
+    foreach corner $corners {
+        if {![dict exists $trips $corner]} {
+            return -code error -errorcode CAPSTAN "check: [file join $build trips.txt] has no rows for $corner"
+        }
+    }
+    foreach place [dict keys $trips] {
+        if {$place ni $corners} {
+            return -code error -errorcode CAPSTAN "check: [file join $build trips.txt] has rows for $place, which is not a corner of the spec"
+        }
+    }
+    set samples [dict get $spec mc_runs]
+    set seed [dict get $spec mc_seed]
+    puts "capstan: mismatch draw, $samples samples at $typical"
+    set table [::capstan::comparators::mismatch_table $spec $netlist $typical $workers]
+    set drawn [file join $build trips_mismatch.txt]
+    write_text $drawn "# Trips bench over $samples mismatch samples at $typical. Place $typical/N is sample N, run with seed [expr {$seed - 1}] + N.\n[::capstan::comparators::rows $table]"
+    set trips [dict merge $trips [::capstan::check::read_trips $drawn]]
+
+    # invariants
+    set count [llength $corners]
+    set results [dict create \
+        monotonic_trips [::capstan::check::monotonic $trips] \
+        assist_peak [::capstan::check::assist_peak {}] \
+        identical_units [::capstan::check::units [file join $build mag power_stage.mag] [file join $root cells punit_slice.mag]] \
+        dref_below_varef [::capstan::check::dref [dict get $spec varef] [dict get $spec vdref_l] [dict get $spec vdref_h]] \
+        db_window [::capstan::check::db_window]]
+    set counts [dict create monotonic_trips [list $count $samples] assist_peak [list $count $samples] \
+        identical_units {- -} dref_below_varef [list $count -] db_window [list $count $samples]]
+    set report [::capstan::check::report $source $results $counts]
+    write_text [file join $build invariants.txt] $report
+    puts -nonewline $report
+
+    # listed misses
+    set items [::capstan::check::listed [file join $root signoff pending]]
+    set failed 0
+    set listed 0
+    dict for {name result} $results {
+        set status [dict get $result status]
+        if {$status eq "pass"} {
+            continue
+        }
+        set line "$status, [dict get $result worst], [dict get $result where]"
+        if {[::capstan::check::is_listed $name $items]} {
+            incr listed
+            puts "capstan: invariant $name is a listed miss ($line)"
+        } else {
+            incr failed
+            puts "capstan: invariant $name fails with no row in signoff/pending ($line)"
+        }
+    }
+    puts "capstan: invariants [expr {[dict size $results] - $failed - $listed}] pass, $listed listed misses, $failed failed"
+    return [expr {$failed == 0}]
+}
+
 set arguments $argv
 if {[llength $arguments] < 2} usage
 lassign $arguments command source
@@ -80,6 +151,11 @@ if {[catch {
     switch -- $command {
         size {size $spec $source $workers}
         tile {tile $spec}
+        check {
+            if {![check $spec $source $workers]} {
+                exit 1
+            }
+        }
         default usage
     }
 } message options]} {

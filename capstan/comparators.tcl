@@ -158,7 +158,7 @@ proc ::capstan::comparators::size {spec workers} {
 }
 
 # The trips bench on the sized netlist, every corner
-proc ::capstan::comparators::bench_deck {spec corner netlist} {
+proc ::capstan::comparators::bench_deck {spec corner netlist {mismatch 0}} {
     variable design
     variable root
     set channel [open [file join $root benches trips.sp]]
@@ -170,12 +170,10 @@ proc ::capstan::comparators::bench_deck {spec corner netlist} {
     set body [join [lmap line $lines {
         expr {[string match ".param varef=*" $line] ? $values : $line}
     }] \n]
-    ::capstan::decks::deck "trips bench" $spec $corner ".include [file normalize $netlist]\n$body"
+    ::capstan::decks::deck "trips bench" $spec $corner ".include [file normalize $netlist]\n$body" $mismatch
 }
 
-proc ::capstan::comparators::table {spec netlist workers} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
+proc ::capstan::comparators::bench_expect {} {
     set expect {step_vref_mv min_step_mv}
     foreach state {0 1 2 3 4} {
         lappend expect supply$state
@@ -183,6 +181,13 @@ proc ::capstan::comparators::table {spec netlist workers} {
             lappend expect trip$state$index
         }
     }
+    return $expect
+}
+
+proc ::capstan::comparators::table {spec netlist workers} {
+    set jobs {}
+    set corners [::capstan::spec::corners $spec]
+    set expect [bench_expect]
     foreach corner $corners {
         lappend jobs [dict create \
             folder [::capstan::decks::folder $spec trips $corner] \
@@ -196,11 +201,35 @@ proc ::capstan::comparators::table {spec netlist workers} {
     return $table
 }
 
+# The trips bench over mismatch samples at one corner; sample N runs with seed mc_seed + N - 1
+proc ::capstan::comparators::mismatch_table {spec netlist corner workers} {
+    set jobs {}
+    set first [dict get $spec mc_seed]
+    set samples [dict get $spec mc_runs]
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        lappend jobs [dict create \
+            folder [::capstan::decks::folder $spec mismatch $corner $sample] \
+            deck [bench_deck $spec $corner $netlist 1] \
+            expect [bench_expect] seed [expr {$first + $sample - 1}]]
+    }
+    set table {}
+    set sample 0
+    foreach result [::capstan::ngspice::run_all $jobs $workers] {
+        dict set table $corner/[incr sample] $result
+    }
+    return $table
+}
+
 proc ::capstan::comparators::report {sizes table} {
     set text "# Comparators: cmp_p units [dict get $sizes cmp_p], cmp_n units [dict get $sizes cmp_n], cmp_x units [dict get $sizes cmp_x]\n"
     foreach line [dict get $sizes log] {
         append text "# $line\n"
     }
+    append text [rows $table]
+}
+
+# Trip-point rows and steps of a bench table; a place is a corner or corner/sample
+proc ::capstan::comparators::rows {table} {
     append text "# Trip points in mV for code states 0 to 4 (units on), CMP0 first, and the current of all four from VOUT at VAREF\n"
     append text [format "%-12s %-6s %8s %8s %8s %8s %10s\n" corner state CMP0 CMP1 CMP2 CMP3 supply_uA]
     set wide {}

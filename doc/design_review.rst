@@ -1,27 +1,148 @@
 Design review
 =============
 
-The table of the first review's findings (DR-1 to DR-11) is not written yet. This file holds the cases of the second review of the plan that held, with what shows them and where they stand.
+The plan was reviewed three times before and during the design of the fast loop (see "Design review of the plan" in the shared documents). This table keeps each finding with the case that failed, the fix that went into the plan, and the test or run that shows it in this repository. Where the part that would show it is not built yet, the row says so and names the open item in ``signoff/pending`` that keeps it.
+
+Figures quoted here come from ``make`` on ``tests/cases/ldo.tcl`` (schematic netlists) and from ``signoff run signoff/ldo.toml`` (extracted netlists), both run on 2026-12-20 on the 8-core development machine at the commit that last touched this file.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - With the assist gate held 0.1 V above VSS a power unit gives only 0.68 I_D at ss_cold (0.78 at tt, 0.84 at ff_hot). At 9 mA and ss_cold the assist tops out near 1.6 mA against about 2.0 mA needed, so unit 3 toggles and ripple fails.
+     - The amplifier gets an output stage that pulls the assist gate within 30 mV of VSS, and the assist device is the power unit's leaf with about 10 % more width, sized so that the peak lies within 5 % of I_D at every corner.
+     - Not built. The assist amplifier and device do not exist, so ``capstan check`` reports the assist-peak invariant as not built (``capstan:invariants:assist_peak``). The assist bench rows are ``ldo:spec:assist_peak`` and ``ldo:spec:assist_peak_mismatch``. The judgement itself is tested in ``tests/check.test`` with peaks of 0.89 and 1.11 I_D.
+   * - DR-2
+     - high
+     - Four 65 um units at ss and 0.95 V carry 9.31 mA at -40 C but 8.91 mA at 125 C, below the 9 mA load.
+     - The tool sizes the unit at every corner of the spec, slow and hot included, with the strap IR drop and 10 % margin.
+     - The power step of ``make``. It chose 19 slices (W = 76 um), and the weakest corner is ss_hot with 2.578 mA per unit against 2.475 mA needed (``build/ldo/power.txt``). Tests power-2.1 to power-2.4 feed the weakest corner in both orders and just past the need, and power-3.1 compares I_D at tt with the measured current density. The 9 mA steady run in the crossings is not done yet (``capstan:crossings:ldo``).
+   * - DR-3
+     - high
+     - With the assist off VOUT swings around the toggling trip point asymmetrically, so its mean sits about 15 mV above it. A controller that puts the mean in the window leaves the next trip point within 5 mV of VAREF, and the loop hunts at 9 mA.
+     - The DB controller judges the trip point itself, not VOUT. The edge-strobed comparators of the first fix were replaced by static replica pairs after R2-2. The step next to VAREF keeps at least 5 mV on each side.
+     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.66 mV (ss_cold, extracted) against the 15 mV floor of row trip_step. The DB controller and the recovery runs at 5 and 9 mA are not built (``capstan:sizing:db_controller``, ``ldo:spec:recovery``).
+   * - DR-4
+     - high
+     - A unit toggles every 9 to 13 ns after a 1 to 9 mA step. With T defined as a recent VG change, T never falls, and the last VG edge of a good take-over sets it again, so READY chatters.
+     - The hold clears T, and the detector ignores VG edges for a blanking time longer than the assist take-over at ss_cold. R2-1 later changed when a VG edge sets T.
+     - Not built. The transient detector and the recovery bench do not exist (``capstan:sizing:transient_detector``, ``ldo:spec:recovery``).
+   * - DR-5
+     - high
+     - After READY the assist pulls VOUT to 0.800 V, 4 mV above VDREF_H, so a recovery that asks VOUT to stay in the window never passes on a correct design.
+     - Recovery ends at the READY rise that is followed by no READY fall and no VG edge after blanking, with VOUT within 16 mV of VAREF at the end of the run (as revised by R3-1). The 9 to 1 mA step has its own overshoot bench.
+     - Not built. The recovery measure and its tests on synthetic waveforms are not written yet (``ldo:spec:recovery``).
+   * - DR-6
+     - high
+     - At ss_cold and 0.95 V a single-stage amplifier with an NMOS pair and a PMOS mirror has about 44 mV across its devices and a gain near 1.9. Its output cannot go below about 0.44 V, which costs about 200 mV of VOUT over the load range.
+     - An NMOS-input folded or two-stage amplifier with a rail-to-rail output stage, its current set from the loop gain at the lightest load, and a binding phase-margin row at 0, 0.5, 5 and 9 mA.
+     - Not built. The assist amplifier, its operating-point run at ss_cold and the loop bench do not exist (``capstan:sizing:assist``, ``ldo:spec:assist_stability``).
+   * - DR-7
+     - high
+     - A free-running controller of 24 flops draws about 44 uA at ff_hot and the DB comparators two more copies of I_REF, so the total passes 213 uA and efficiency at 9 mA falls below 98 %.
+     - The clock is gated while READY is high, the DB replicas are biased only while T is high, and the budget was redrawn to 166 uA.
+     - Partly built. The four comparators draw 10.99 to 14.90 uA from VOUT at ff_hot (trips bench, schematic, ``build/ldo/trips.txt``) against their 36 uA share. The steady bench at 9 mA, which prints the whole VIN current, is not built (``ldo:spec:efficiency``).
+   * - DR-8
+     - medium
+     - Because the units are identical and the controller searches Q again, a swap of CMP1 and CMP2 may leave no ripple. Halving C_O raises the droop past 150 mV only with a loop delay above about 1.35 ns, and halving only the netlist changes nothing after extraction.
+     - The swapped trip points are tabulated before the ripple entry is added. halve_co halves c_out in the spec dict and rebuilds. A fault that escapes stays listed, and no design is weakened to catch one.
+     - Partly built. The swapped trip points at every corner are in ``doc/faults.md``, and ``swap_cmp12_invariant`` is caught by ``capstan check`` in sign-off's faults check. ``swap_cmp12_ripple`` and ``halve_co`` wait for the steady and droop benches (``capstan:faults:swap_cmp12_ripple``, ``capstan:faults:halve_co``).
+   * - DR-9
+     - high
+     - About 30 transient runs of 8 minutes each are 240 core-minutes, or 120 minutes on 2 cores, and a single 2.5 us step run alone would take about 36 minutes.
+     - The step bench is split into droop, overshoot and recovery, regulation runs short warm-started load points, and each run has a budget of 3 core-minutes (10 for recovery).
+     - ``doc/runtime.md`` records ``make``, ``make test`` and the sign-off run on 8 and on 2 cores. The transient benches that carry most of the budget are not built yet, so the budget itself is not shown.
+   * - DR-10
+     - medium
+     - 200 pF needs about 24 MIM devices and 139,000 um2 of Metal5, which is 87 % of the 160,000 um2 area row, while a finished tile allows at most 60 % Metal5.
+     - The ldo cell is a macro, not a finished tile. Its Metal5 density goes in the datasheet, and the area row stays a stretch row.
+     - Not built. C_O and the density run wait for the MIM tiling and the datasheet (``capstan:sizing:output_cap``, ``capstan:views:datasheet``).
+   * - DR-11
+     - medium
+     - A 33 mV shift at about 0.02 mV per LSB takes about 14 decisions, and at four samples per decision that is 84 of the 100 cycles in 1 us.
+     - The step of Q doubles while the trip point stays on one side and shrinks when it crosses. The tool sizes the schedule for 50 cycles at the worst corner. R2-3 and R3-3 changed how a decision is made.
+     - Not built. The controller, its cycle count and the recovery bench do not exist (``capstan:sizing:db_controller``).
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 40 30 22
+   :widths: 7 7 28 28 30
 
-   * - Case
+   * - Finding
+     - Severity
      - Failing case
-     - Rule for the part
-     - Status
+     - Fix
+     - Covered by
    * - R2-1
-     - Once READY is high, a later load step never sets T, because T is set only by a VG edge while READY is low and nothing else clears READY. The clock stays gated, Q keeps the old load's value and a unit toggles for good, so ripple and regulation fail after a second load step.
+     - high
+     - Once READY is high, a later load step never sets T, because T was set only by a VG edge while READY was low and nothing else cleared READY. The clock stays gated, Q keeps the old load's value and a unit toggles for good.
      - Any VG edge outside the blanking time sets T whatever READY is, and T clears READY. The recovery bench starts from a settled state with READY high.
-     - Not built. The transient detector does not exist yet, so the case holds for the plan as written. It is kept in the open item capstan:sizing:transient_detector.
+     - Not built. The case holds for the plan as it was written, and it is kept in ``capstan:sizing:transient_detector``.
    * - R2-2
-     - The DB comparators are strobed by the toggling comparator's output edge, which comes a comparator delay after VOUT crosses the trip point. At ff_hot with the unit off and the assist disabled, VOUT falls at about 23 mV/ns, so the sample lands far below the trip point and the controller places the wrong level in the window.
-     - The trip point is judged statically, from comparator replicas whose sources sit at VDREF_L and VDREF_H, or the sampled VOUT is delayed to match the comparator. Ripple is measured at the Q that the controller itself holds.
-     - Not built. Shown on the sized quantizer (schematic, ff_hot, code state 0, VOUT falling at 23 mV/ns): the CMP0 output crosses half swing 2.79 ns after VOUT crosses its DC trip point of 793 mV, when VOUT is at 728.8 mV, 64 mV low. The DB controller does not exist yet, and the case is kept in the open item capstan:sizing:db_controller.
+     - high
+     - Edge-strobed DB comparators sample a comparator delay after VOUT crosses the trip point. At ff_hot with VOUT falling at 23 mV/ns the sample lands far below the trip point.
+     - The trip point is judged statically by a replica pair of the comparator being placed, with sources at VDREF_H and VDREF_L.
+     - Shown on the sized quantizer (schematic, ff_hot, code state 0): CMP0's output crosses half swing 2.79 ns after VOUT crosses its 793 mV trip point, with VOUT at 728.8 mV. The run is below. The replicas are not built (``capstan:sizing:db_controller``).
+   * - R2-3
+     - medium
+     - A load that one unit matches exactly leaves VOUT resting between two trip points with nothing toggling, so an edge-strobed controller never decides.
+     - One decision per read of the static replicas while T is high, so no comparator edge is needed.
+     - Not built (``capstan:sizing:db_controller``).
+   * - R2-4
+     - high
+     - Gating the clock at the hold stops a blanking counter on CLK at its first count, so the detector ignores every later VG edge.
+     - The clock runs until the blanking count has ended.
+     - Not built (``capstan:sizing:transient_detector``).
+   * - R2-5
+     - medium
+     - Offsets of the DB thresholds and the amplifier can close the 6 mV window or put its top above the regulated VOUT.
+     - A fifth invariant over 30 mismatch samples: the effective window stays open and its top lies at least 2 mV below the regulated VOUT.
+     - Not built. ``capstan check`` reports the window invariant as not built until the replicas and the amplifier exist (``capstan:invariants:db_window``).
+
+Review of the revised controller
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - high
+     - At tt 9 mA is almost exactly two units, so VOUT rests 3.3 mV above VDREF_H at the hold and the recovery measure gave no value for a working design.
+     - Recovery ends at the READY rise with no later READY fall and no VG edge after blanking, with VOUT within 16 mV of VAREF at the end.
+     - Not built (``ldo:spec:recovery``).
+   * - R3-2
+     - high
+     - Comparator and replica differ by 2.7 mV (one sigma), so in 9 or 10 of 30 samples the window top sits more than 2 mV high.
+     - A two-sided fifth invariant, and a choice among matched leaves, a narrow re-centred window and a learned correction, made from that invariant and the droop row together.
+     - Not built (``capstan:invariants:db_window``).
+   * - R3-3
+     - medium
+     - A replica 1 mV past its threshold takes 11.2 ns to resolve at ss_cold, longer than the 10 ns clock, so the controller holds on a half-settled pair.
+     - Near the window the controller decides every second cycle and holds only after two in-window reads at an unchanged Q.
+     - Not built (``capstan:sizing:db_controller``).
+   * - R3-4
+     - low
+     - With no VG edge since T was set, the highest-index comparator whose unit is off is CMP3 in almost every code state, so the search first moves Q the wrong way.
+     - The lowest-index comparator whose unit is off is placed.
+     - Not built (``capstan:sizing:db_controller``).
 
 R2-2 was run from the repository root after ``make`` with the kit's ``.spiceinit`` copied into ``build/review``::
 

@@ -1,6 +1,7 @@
 # Straps, buses and row rails of the power stage, the same for all four units.
 # rail describes the VIN and VOUT rails of cells/punit_slice.mag (pitch is the
-# slice width) and cuts the Via1 cuts of each slice's source and drain. The bus length is the equivalent length at the full load for
+# slice width) and cuts the Via1 cuts of each slice's source and drain.
+# The bus length is the equivalent length at the full load for
 # the outer rows, whose current passes 2.4 um of bus at twice the unit current
 # and 4.8 um at the unit current, from the pin at the middle of the bus.
 dict create \
