@@ -1,5 +1,7 @@
 SPEC ?= tests/cases/ldo.tcl
-WORKERS ?= $(shell nproc)
+# Workers are single-thread ngspice processes, so count the cores this job
+# may use and ignore OpenMP's thread settings, which nproc also honours.
+WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: all size layout check test signoff clean
 

@@ -11,10 +11,6 @@ proc ::capstan::check::fail {message} {
     return -code error -errorcode CAPSTAN "check: $message"
 }
 
-proc ::capstan::check::is_number {text} {
-    regexp {^[+-]?((0|[1-9]\d*)(\.\d*)?|\.\d+)([eE][+-]?\d+)?$} $text
-}
-
 # Trip-point table as written by the comparators step: place -> state -> {CMP0 .. CMP3} in mV
 proc ::capstan::check::read_trips {path} {
     if {[catch {
@@ -55,7 +51,7 @@ proc ::capstan::check::read_trips {path} {
             fail "$path:$number: code state \"$state\" is not 0 to 4"
         }
         foreach value [lrange $words 2 end] {
-            if {![is_number $value]} {
+            if {![::capstan::corners::is_number $value]} {
                 fail "$path:$number: \"$value\" is not a number"
             }
         }
@@ -105,7 +101,7 @@ proc ::capstan::check::assist_peak {ratios} {
     }
     set distances {}
     dict for {corner ratio} $ratios {
-        if {![is_number $ratio]} {
+        if {![::capstan::corners::is_number $ratio]} {
             fail "assist peak at $corner: \"$ratio\" is not a number"
         }
         dict set distances $corner [expr {abs($ratio - 1.0)}]
@@ -119,7 +115,7 @@ proc ::capstan::check::assist_peak {ratios} {
 # Both DB thresholds below VAREF; the smaller margin is the worst
 proc ::capstan::check::dref {varef low high} {
     foreach value [list $varef $low $high] {
-        if {![is_number $value]} {
+        if {![::capstan::corners::is_number $value]} {
             fail "reference \"$value\" is not a number"
         }
     }

@@ -157,4 +157,39 @@ test check-7.1 {mismatch samples differ} -body {
     file delete -force build/check_draw
 } -result {{tt/1 tt/2} 1 1}
 
+# Spread of the CMP2 to CMP3 step over the draw of make against Pelgrom's law.
+# In weak inversion with the well on the source the trip point moves by
+# dVT(sense) - dVT(pull-down), each group averaging over its leaves.
+proc kit_mismatch {name} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moslv_mismatch.lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\\.param\\s+${name}\\s*=\\s*(\\S+)" $text -> value]} {
+        error "$name is not in [file tail $path]"
+    }
+    return $value
+}
+
+test check-8.1 {step spread over the mismatch draw within 40 % of the hand value} -body {
+    set sizes [source build/ldo/sizes.tcl]
+    lassign [lrange [dict get $sizes cmp_p] 2 3] upper lower
+    set pulldowns [dict get $sizes cmp_n]
+    set sense [expr {[kit_mismatch sg13g2_lv_pmos_delvto_mm] / sqrt(0.5 * 1.0)}]
+    set pull [expr {[kit_mismatch sg13g2_lv_nmos_delvto_mm] / sqrt(1.0 * 2.0)}]
+    set hand [expr {sqrt($sense**2 / $upper + $sense**2 / $lower + 2 * $pull**2 / $pulldowns) * 1e3}]
+    set steps {}
+    dict for {place states} [::capstan::check::read_trips build/ldo/trips_mismatch.txt] {
+        lappend steps [expr {[lindex [dict get $states 0] 2] - [lindex [dict get $states 0] 3]}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
+    set sum 0.0
+    foreach step $steps {
+        set sum [expr {$sum + ($step - $mean)**2}]
+    }
+    set sigma [expr {sqrt($sum / ([llength $steps] - 1))}]
+    set ratio [expr {$sigma / $hand}]
+    expr {$ratio > 0.6 && $ratio < 1.4 ? "ok" : "sigma $sigma mV against $hand mV by hand"}
+} -result ok
+
 cleanupTests
