@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design of the fast loop (see "Design review of the plan" in the shared documents). This table keeps each finding with the case that failed, the fix that went into the plan, and the test or run that shows it in this repository. Where the part that would show it is not built yet, the row says so and names the open item in ``signoff/pending`` that keeps it.
+The plan went through three design reviews, the first before design work began and the other two while the fast loop was sized (see "Design review of the plan" in the shared documents). This table keeps each finding with the case that failed, the fix that went into the plan, and the test or run that shows it in this repository. Where the part that would show it is not built yet, the row says so and names the open item in ``signoff/pending`` that keeps it.
 
 Figures quoted here come from ``make`` on ``tests/cases/ldo.tcl`` (schematic netlists) and from ``signoff run signoff/ldo.toml`` (extracted netlists), both run on 2026-12-20 on the 8-core development machine at the commit that last touched this file.
 
