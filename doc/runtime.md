@@ -8,7 +8,7 @@ Wall times on the 8-core development machine, 2026-12-20, from the commit that a
 | `make check` alone (the mismatch draw is nearly all of it) | 31 s | | |
 | `make test` | 22 s | 25 s | 5 min |
 | `signoff run signoff/ldo.toml` | 3 min 31 s | 11 min 9 s | 35 min on 8 cores |
-| `.ci/run` on a clean clone, empty HOME | | | 60 min |
+| `.ci/run` on a clean clone, empty HOME | 6 min 5 s | | 60 min |
 
 The mismatch draw runs the trips bench 30 times at tt, about 7 s of one core each, and makes up most of `make check`. Most of the rest of `make` is the comparator bisection, about 40 rounds of DC sweeps at 10 corners. The trips bench steps its DC sweeps by 2 mV. In one run at tt on the schematic netlist, 0.25 mV steps moved no trip point by more than 5 uV and took four times as long.
 
