@@ -24,6 +24,7 @@ test:
 
 signoff:
 	signoff run signoff/ldo.toml
+	signoff run signoff/bias.toml
 
 clean:
 	rm -rf build

@@ -1,15 +1,40 @@
-* trips: quantizer trip points in every code state
-.param varef=0.800 vdref_l=0.790 vdref_h=0.796 ipulldown=4u
+* trips: quantizer trip points in every code state, fed by the bias generator, Q placed by a DC search
+.param varef=0.800 vdref_l=0.790 vdref_h=0.796
 .csparam vdd={vdd}
 .csparam varef={varef}
 .csparam vdref_l={vdref_l}
 .csparam vdref_h={vdref_h}
-.csparam ipulldown={ipulldown}
 
-xq vout vtb vtbn 0 s0 s1 s2 s3 c0 c1 c2 c3 quantizer
+xq vout varef vtb vtbn 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 s0 s1 s2 s3 c0 c1 c2 c3 quantizer
+vref varef 0 {varef}
 vout vout 0 0.8
-vtb vtb 0 0
-vtbn vtbn 0 0.4
+
+* The bias generator's IB_TPM output is read into a copy of the TPM's VTBN
+* diode and then carried into VTBN by ibias, with the generator switched off.
+* Left on, it sends every operating point of the Q search through gmin
+* stepping, which doubles the run time.
+vin vin 0 {vdd}
+xb vin 0 vin amp tpm dbc 0 bias
+vamp amp 0 {vdd-0.45}
+vdbc dbc 0 0.35
+vsense tpm tpm_load 0
+xload0 tpm_load tpm_load 0 cmp_n
+xload1 tpm_load tpm_load 0 cmp_n
+xload2 tpm_load tpm_load 0 cmp_n
+xload3 tpm_load tpm_load 0 cmp_n
+ibias 0 vtbn 0
+vq0 q0 0 0
+vq1 q1 0 0
+vq2 q2 0 0
+vq3 q3 0 0
+vq4 q4 0 0
+vq5 q5 0 0
+vq6 q6 0 0
+vq7 q7 0 0
+vq8 q8 0 0
+vq9 q9 0 0
+vq10 q10 0 0
+vq11 q11 0 0
 vs0 s0 0 0
 vs1 s1 0 0
 vs2 s2 0 0
@@ -18,17 +43,19 @@ ehalf half 0 vout 0 0.5
 
 .control
 set num_threads=1
+* vectors made before the first analysis live in the const plot, which every later plot sees
+let code = 0
+let ib_tpm = 0
+op
+let ib_tpm = i(vsense)
+echo ib_tpm = $&ib_tpm
+alter ibias dc=$&ib_tpm
+alter vin dc=0
+alter vamp dc=0
+alter vdbc dc=0
+
 let centre = (vdref_l + vdref_h)/2
 set centre = "$&centre"
-let sink = -4*ipulldown
-set sink = "$&sink"
-
-* pull-down bias: every output high, each comparator sinks ipulldown
-alter vtb dc=0
-alter vout dc=1.0
-dc vtbn 0.05 0.75 2m
-meas dc bias when i(vout)=$sink cross=1
-alter vtbn dc=$&bias
 
 set step_vref = 1
 set min_step = 1
@@ -42,12 +69,24 @@ foreach k 0 1 2 3 4
     end
   end
 
-  * toggling trip point to the window centre
+  * Q search, MSB first: a bit stays while CMPk still trips below the window centre
   if $k < 4
     alter vout dc=$centre
-    dc vtb 0.05 0.75 2m
-    meas dc top when v(c$k)=v(half) cross=1
-    alter vtb dc=$&top
+    foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
+      alter vq$bit dc=0
+    end
+    let code = 0
+    foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
+      alter vq$bit dc=$&vdd
+      op
+      let above = v(c$k) - v(half)
+      if above > 0
+        let code = code + 2^$bit
+      else
+        alter vq$bit dc=0
+      end
+    end
+    echo q{$k} = $&code
   end
 
   * comparator supply current with VOUT at VAREF
@@ -56,7 +95,7 @@ foreach k 0 1 2 3 4
   let supply = -i(vout)
   echo supply{$k} = $&supply
 
-  dc vout 0.6 1.0 2m
+  dc vout 0.65 0.95 4m
   meas dc trip0 when v(c0)=v(half) cross=1
   meas dc trip1 when v(c1)=v(half) cross=1
   meas dc trip2 when v(c2)=v(half) cross=1

@@ -2,7 +2,7 @@
 # capstan: sizes, tiles and checks the LDO from a spec dict
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec ngspice corners decks netlist power comparators units audit check} {
+foreach part {spec ngspice corners decks netlist power bias comparators tpm units audit check} {
     source [file join $root capstan $part.tcl]
 }
 
@@ -28,28 +28,57 @@ proc size {spec source workers} {
     set power_report [::capstan::power::report $power]
     puts -nonewline $power_report
 
+    # the bias generator sets the pull-down current of every comparator
+    puts "capstan: bias generator"
+    set bias [::capstan::bias::size $spec $workers [dict get $::capstan::comparators::design pulldown_current]]
+    puts -nonewline [dict get $bias report]
+    set currents [bias_currents [dict get $bias currents]]
+
+    # the replica and the split of Q first, so that the comparator decks place VTB through Q
+    puts "capstan: trip-point modulator"
+    set tpm [::capstan::tpm::size $spec [dict get $::capstan::comparators::design first_count] $currents $workers]
+
     puts "capstan: comparators"
-    set comparators [::capstan::comparators::size $spec $workers]
+    set comparators [::capstan::comparators::size $spec $workers $currents [dict get $tpm sizes]]
     set sizes [dict create power_slices [dict get $power slices]]
     foreach key {cmp_p cmp_n cmp_x} {
         dict set sizes $key [dict get $comparators $key]
     }
 
+    puts "capstan: range of Q"
+    set sizes [dict merge $sizes [dict get $tpm sizes]]
+    set tpm [::capstan::tpm::check_range $spec $tpm $sizes $currents $workers]
+
     # views first, then the trips bench on the written netlist
     set staging [file join $build staging]
     file delete -force $staging
     ::capstan::netlist::write $sizes [file join $staging spice] $source
+    ::capstan::bias::write [dict get $bias sizes] [file join $staging spice] $source
     set table [::capstan::comparators::table $spec [file join $staging spice quantizer.spice] $workers]
     set trips_report [::capstan::comparators::report $comparators $table]
     puts -nonewline $trips_report
+    set tpm_report [::capstan::tpm::report $spec $tpm [::capstan::comparators::codes $table]]
+    puts -nonewline $tpm_report
 
     file delete -force [file join $build spice]
     file mkdir $build
     file rename [file join $staging spice] [file join $build spice]
     file delete -force $staging
-    ::capstan::netlist::write_sizes $sizes [file join $build sizes.tcl] $source
+    ::capstan::netlist::write_sizes [dict merge $sizes [dict get $bias sizes]] [file join $build sizes.tcl] $source
     write_text [file join $build power.txt] $power_report
     write_text [file join $build trips.txt] $trips_report
+    write_text [file join $build tpm.txt] $tpm_report
+    write_text [file join $build bias.txt] [dict get $bias report]
+    write_text [file join $build bias_operating.txt] [dict get $bias operating]
+}
+
+# Bias current into VTBN at each corner: the IB_TPM output of the bias generator
+proc bias_currents {outputs} {
+    set currents {}
+    dict for {corner row} $outputs {
+        dict set currents $corner [dict get $row ib_tpm]
+    }
+    return $currents
 }
 
 proc tile {spec} {
@@ -57,7 +86,9 @@ proc tile {spec} {
     set build [file join build [dict get $spec name]]
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set env(BUILD) $build
-    exec magic -dnull -noconsole -rcfile $rc layout/tile.tcl < /dev/null >@ stdout 2>@ stderr
+    foreach script {layout/tile.tcl layout/bias.tcl} {
+        exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >@ stdout 2>@ stderr
+    }
 }
 
 # Trip points at every corner from the sizing run, and over the mismatch

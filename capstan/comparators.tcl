@@ -29,39 +29,36 @@ proc ::capstan::comparators::leaves {} {
     join [lmap leaf {cmp_p cmp_n cmp_x} {::capstan::netlist::leaf $leaf}] ""
 }
 
-# Two comparators; per case, B's trip point is placed at the window centre and both are swept
+# Two comparators with the TPM; per case, B's trip point is placed at the
+# window centre by a search of Q, and both are swept. VTBN comes from the
+# TPM's diode at the corner's bias current.
 proc ::capstan::comparators::pair_deck {spec corner upper lower cases} {
     variable design
+    variable currents
+    variable tpm
     set pulldown [dict get $design pulldown_count]
     lassign $upper upper_count upper_legs
     lassign $lower lower_count lower_legs
     set centre [expr {([dict get $spec vdref_l] + [dict get $spec vdref_h]) / 2.0}]
-    set sink [expr {-2 * [dict get $design pulldown_current]}]
     set vdd [dict get $spec corners $corner vin]
     set body "[leaves]
 [instances a ca sa $upper_count $pulldown $upper_legs]
 [instances b cb sb $lower_count $pulldown $lower_legs]
+[::capstan::tpm::deck_lines $spec $tpm]
+ibias 0 vtbn [dict get $currents $corner]
 vout vout 0 0.8
-vtb vtb 0 0
-vtbn vtbn 0 0.4
 vsa sa 0 0
 vsb sb 0 0
 ehalf half 0 vout 0 0.5
 .control
-alter vtb dc=0
-alter vout dc=1.0
-dc vtbn 0.05 0.75 2m
-meas dc bias when i(vout)=$sink cross=1
-alter vtbn dc=\$&bias
+set num_threads=1
 "
     foreach case $cases {
         lassign [split $case ""] upper_on lower_on
         append body "alter vsa dc=[expr {$upper_on * $vdd}]
 alter vsb dc=[expr {$lower_on * $vdd}]
 alter vout dc=$centre
-dc vtb 0.05 0.75 2m
-meas dc top when v(cb)=v(half) cross=1
-alter vtb dc=\$&top
+[::capstan::tpm::search_lines cb $vdd]
 dc vout 0.6 1.0 2m
 meas dc upper when v(ca)=v(half) cross=1
 meas dc lower when v(cb)=v(half) cross=1
@@ -120,8 +117,10 @@ proc ::capstan::comparators::probe_legs {spec workers upper lower count} {
     least_step $spec [list $upper $count] [list $lower 0] {10} $workers m$upper-$lower-$count
 }
 
-proc ::capstan::comparators::size {spec workers} {
+proc ::capstan::comparators::size {spec workers bias modulator} {
     variable design
+    variable currents $bias
+    variable tpm $modulator
     set other [dict get $spec step_other]
     set wide [dict get $spec step_vref]
     set counts [list [dict get $design first_count]]
@@ -157,24 +156,35 @@ proc ::capstan::comparators::size {spec workers} {
     dict create cmp_p $counts cmp_n [dict get $design pulldown_count] cmp_x $legs log $log
 }
 
-# The trips bench on the sized netlist, every corner
+# The trips bench on the sized netlists of the quantizer and the bias
+# generator, both in the folder of netlist
 proc ::capstan::comparators::bench_deck {spec corner netlist {mismatch 0}} {
-    variable design
     variable root
     set channel [open [file join $root benches trips.sp]]
     set bench [read $channel]
     close $channel
     set lines [lrange [split $bench \n] 1 end]
-    set values [format ".param varef=%s vdref_l=%s vdref_h=%s ipulldown=%s" \
-        [dict get $spec varef] [dict get $spec vdref_l] [dict get $spec vdref_h] [dict get $design pulldown_current]]
+    set values [format ".param varef=%s vdref_l=%s vdref_h=%s" \
+        [dict get $spec varef] [dict get $spec vdref_l] [dict get $spec vdref_h]]
+    set found 0
     set body [join [lmap line $lines {
-        expr {[string match ".param varef=*" $line] ? $values : $line}
+        if {[string match ".param varef=*" $line]} {
+            incr found
+            set values
+        } else {
+            set line
+        }
     }] \n]
-    ::capstan::decks::deck "trips bench" $spec $corner ".include [file normalize $netlist]\n$body" $mismatch
+    if {$found != 1} {
+        return -code error -errorcode CAPSTAN "comparators: benches/trips.sp needs one .param varef= line, it has $found"
+    }
+    set bias [file join [file dirname $netlist] bias.spice]
+    set includes ".include [file normalize $netlist]\n.include [file normalize $bias]\n"
+    ::capstan::decks::deck "trips bench" $spec $corner "$includes$body" $mismatch
 }
 
 proc ::capstan::comparators::bench_expect {} {
-    set expect {step_vref_mv min_step_mv}
+    set expect {step_vref_mv min_step_mv q0 q1 q2 q3}
     foreach state {0 1 2 3 4} {
         lappend expect supply$state
         foreach index {0 1 2 3} {
@@ -218,6 +228,21 @@ proc ::capstan::comparators::mismatch_table {spec netlist corner workers} {
         dict set table $corner/[incr sample] $result
     }
     return $table
+}
+
+# Centring codes of the trips bench, place -> state -> Q
+proc ::capstan::comparators::codes {table} {
+    set codes {}
+    dict for {place values} $table {
+        foreach state {0 1 2 3} {
+            set code [dict get $values q$state]
+            if {![string is integer -strict [expr {round($code)}]] || abs($code - round($code)) > 1e-6} {
+                return -code error -errorcode CAPSTAN "comparators: $place: Q for code state $state is \"$code\", not a code"
+            }
+            dict set codes $place $state [expr {round($code)}]
+        }
+    }
+    return $codes
 }
 
 proc ::capstan::comparators::report {sizes table} {

@@ -11,6 +11,8 @@ proc ::capstan::decks::header {spec corner {mismatch 0}} {
     append text ".lib cornerCAP.lib [dict get $values cap]$end\n"
     append text ".temp [dict get $values temp]\n"
     append text ".param vdd=[dict get $values vin]\n"
+    # KLU halves the run time of the trips bench on the whole quantizer
+    append text ".option klu\n"
 }
 
 # A deck with its title, header and body

@@ -19,6 +19,16 @@ namespace eval ::capstan::netlist {
             body {XMX D VTBN X VSS sg13_lv_nmos w=1u l=2u ng=1
 XMY X S VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1}
         }
+        tpm_leg {
+            ports {VAREF VTB Q VSS}
+            body {XM X VTB VAREF VAREF sg13_lv_pmos w=0.5u l=2u ng=1
+XS X Q VTB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1}
+        }
+        tpm_fine {
+            ports {VAREF VTB Q VSS}
+            body {XM X VTB VAREF VAREF sg13_lv_pmos w=0.5u l=80u ng=1
+XS X Q VTB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1}
+        }
     }
 }
 
@@ -35,6 +45,20 @@ proc ::capstan::netlist::subckt {name ports lines} {
         append text "$line\n"
     }
     append text ".ends $name\n"
+}
+
+# A leaf whose devices are multiplied by the parameter count. Parallel copies
+# of one leaf share every node, so in a deck without mismatch one such group
+# stands in exactly for count leaves.
+proc ::capstan::netlist::group {name} {
+    variable leaves
+    set leaf [dict get $leaves $name]
+    set lines [lmap line [split [dict get $leaf body] \n] {string cat $line " m={count}"}]
+    set text ".subckt ${name}_group [join [dict get $leaf ports]] count=1\n"
+    foreach line $lines {
+        append text "$line\n"
+    }
+    append text ".ends ${name}_group\n"
 }
 
 proc ::capstan::netlist::leaf {name} {
@@ -67,7 +91,38 @@ proc ::capstan::netlist::quantizer {sizes} {
             lappend lines "xx${index}_$j C$index VTBN S$index VSS cmp_x"
         }
     }
-    subckt quantizer {VOUT VTB VTBN VSS S0 S1 S2 S3 C0 C1 C2 C3} $lines
+    lappend lines {*}[tpm $sizes]
+    subckt quantizer [quantizer_ports] $lines
+}
+
+proc ::capstan::netlist::quantizer_ports {} {
+    concat {VOUT VAREF VTB VTBN VSS} [lmap bit [bits] {string cat Q $bit}] {S0 S1 S2 S3 C0 C1 C2 C3}
+}
+
+proc ::capstan::netlist::bits {} {
+    list 0 1 2 3 4 5 6 7 8 9 10 11
+}
+
+# Trip-point modulator: the replica on VAREF, its pull-down, the VTBN
+# diode that takes the bias current, and the switched legs of Q
+proc ::capstan::netlist::tpm {sizes} {
+    set lines {}
+    for {set j 0} {$j < [dict get $sizes tpm_base]} {incr j} {
+        lappend lines "xr_$j VAREF VTB VTB cmp_p"
+    }
+    for {set j 0} {$j < [dict get $sizes tpm_pulldown]} {incr j} {
+        lappend lines "xrn_$j VTB VTBN VSS cmp_n"
+    }
+    for {set j 0} {$j < [dict get $sizes tpm_diode]} {incr j} {
+        lappend lines "xd_$j VTBN VTBN VSS cmp_n"
+    }
+    foreach bit [bits] weight [dict get $sizes tpm_bits] {
+        lassign $weight leaf count
+        for {set j 0} {$j < $count} {incr j} {
+            lappend lines "xq${bit}_$j VAREF VTB Q$bit VSS $leaf"
+        }
+    }
+    return $lines
 }
 
 # One file per cell; a block file carries its leaves too, so it reads alone
@@ -76,8 +131,8 @@ proc ::capstan::netlist::write {sizes folder source} {
     set header "* Written by capstan from $source; do not edit\n"
     set blocks [dict create \
         power_stage [list punit_slice [power_stage $sizes]] \
-        quantizer [list {cmp_p cmp_n cmp_x} [quantizer $sizes]]]
-    foreach name {punit_slice cmp_p cmp_n cmp_x} {
+        quantizer [list {cmp_p cmp_n cmp_x tpm_leg tpm_fine} [quantizer $sizes]]]
+    foreach name {punit_slice cmp_p cmp_n cmp_x tpm_leg tpm_fine} {
         write_file [file join $folder $name.spice] "$header[leaf $name]"
     }
     dict for {name block} $blocks {
@@ -88,7 +143,7 @@ proc ::capstan::netlist::write {sizes folder source} {
         }
         write_file [file join $folder $name.spice] "$all$text"
     }
-    return [concat {punit_slice cmp_p cmp_n cmp_x} [dict keys $blocks]]
+    return [concat {punit_slice cmp_p cmp_n cmp_x tpm_leg tpm_fine} [dict keys $blocks]]
 }
 
 proc ::capstan::netlist::write_file {path text} {

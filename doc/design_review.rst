@@ -31,7 +31,7 @@ First review
      - high
      - With the assist off VOUT swings around the toggling trip point asymmetrically, so its mean sits about 15 mV above it. A controller that puts the mean in the window leaves the next trip point within 5 mV of VAREF, and the loop hunts at 9 mA.
      - The DB controller judges the trip point itself, not VOUT. The edge-strobed comparators of the first fix were replaced by static replica pairs after R2-2. The step next to VAREF keeps at least 5 mV on each side.
-     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.66 mV (ss_cold, extracted) against the 15 mV floor of row trip_step. The DB controller and the recovery runs at 5 and 9 mA are not built (``capstan:sizing:db_controller``, ``ldo:spec:recovery``).
+     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.87 mV (ss_cold, extracted, with the bias generator setting the pull-down current) against the 15 mV floor of row trip_step. The DB controller and the recovery runs at 5 and 9 mA are not built (``capstan:sizing:db_controller``, ``ldo:spec:recovery``).
    * - DR-4
      - high
      - A unit toggles every 9 to 13 ns after a 1 to 9 mA step. With T defined as a recent VG change, T never falls, and the last VG edge of a good take-over sets it again, so READY chatters.
@@ -51,7 +51,7 @@ First review
      - high
      - A free-running controller of 24 flops draws about 44 uA at ff_hot and the DB comparators two more copies of I_REF, so the total passes 213 uA and efficiency at 9 mA falls below 98 %.
      - The clock is gated while READY is high, the DB replicas are biased only while T is high, and the budget was redrawn to 166 uA.
-     - Partly built. The four comparators draw 10.99 to 14.90 uA from VOUT at ff_hot (trips bench, schematic, ``build/ldo/trips.txt``) against their 36 uA share. The steady bench at 9 mA, which prints the whole VIN current, is not built (``ldo:spec:efficiency``).
+     - Partly built. The four comparators draw 20.34 to 28.20 uA from VOUT at ff_hot with the bias generator's 6.30 uA pull-down current there (trips bench, schematic, ``build/ldo/trips.txt``) against their 36 uA share. The bias generator alone draws 44.67 uA from VIN at ff_hot (``build/ldo/bias.txt``) against its 20 uA share, because its two outputs of 4 uA at tt and its core follow the PTAT reference current. The steady bench at 9 mA, which prints the whole VIN current, is not built (``ldo:spec:efficiency``, whose reason carries the bias figure).
    * - DR-8
      - medium
      - Because the units are identical and the controller searches Q again, a swap of CMP1 and CMP2 may leave no ripple. Halving C_O raises the droop past 150 mV only with a loop delay above about 1.35 ns, and halving only the netlist changes nothing after extraction.
@@ -71,7 +71,7 @@ First review
      - medium
      - A 33 mV shift at about 0.02 mV per LSB takes about 14 decisions, and at four samples per decision that is 84 of the 100 cycles in 1 us.
      - The step of Q doubles while the trip point stays on one side and shrinks when it crosses. The tool sizes the schedule for 50 cycles at the worst corner. R2-3 and R3-3 changed how a decision is made.
-     - Not built. The controller, its cycle count and the recovery bench do not exist (``capstan:sizing:db_controller``).
+     - Partly built. The Q range table of the trip-point modulator (``build/ldo/tpm.txt``, ``doc/tpm.md``) gives the codes that centre code states 0 to 3 at every corner, from 100 to 918, and LSB effects of 0.006 to 0.187 mV, which the schedule will be sized from. The controller, its cycle count and the recovery bench do not exist (``capstan:sizing:db_controller``).
 
 Second review
 -------------

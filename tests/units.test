@@ -97,7 +97,8 @@ proc magic_run {build script} {
 proc tile_two {folder} {
     file delete -force $folder
     write_text [file join $folder sizes.tcl] \
-        "dict create power_slices 2 cmp_p {2 3 4 5} cmp_n 2 cmp_x {1 1 1 1}\n"
+        "dict create power_slices 2 cmp_p {2 3 4 5} cmp_n 2 cmp_x {1 1 1 1}\
+        tpm_base 1 tpm_pulldown 1 tpm_diode 1 tpm_bits {[lrepeat 12 {tpm_leg 1}]}\n"
     magic_run $folder layout/tile.tcl
     file join $folder mag power_stage.mag
 }

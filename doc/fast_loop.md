@@ -21,11 +21,15 @@ Each comparator CMPi is an inverter whose two halves are biased apart. The sense
 | Port | Direction | Use |
 |---|---|---|
 | VOUT | supply and input | sensed output, and the comparators' supply |
-| VTB | input | gate of every sense PMOS |
-| VTBN | input | gate of every pull-down and step leg |
+| VAREF | input | source of the TPM replica and its legs |
+| VTB | output | gate of every sense PMOS, made by the TPM |
+| VTBN | input | bias current in (IB_TPM), gate of every pull-down and step leg |
 | VSS | supply | |
+| Q0 to Q11 | input | code Q of the TPM, VIN logic levels |
 | S0 to S3 | input | step leg of CMPi on while Si is high |
 | C0 to C3 | output | high while VOUT is above the trip point of CMPi |
+
+The quantizer cell also holds the trip-point modulator, described in `doc/tpm.md`.
 
 Every device is a whole number of leaves, so the block is tiled from three cells: `cmp_p` (sense PMOS, W = 0.5 um, L = 1 um), `cmp_n` (pull-down, W = 1 um, L = 2 um) and `cmp_x`. The last one is the step leg, an M_X device at VTBN (W = 1 um, L = 2 um) in series with an M_Y switch at Si (W = 1 um, L = 0.13 um). The long channels keep the mismatch of a 10 mV step near 2 mV (one sigma) at tt.
 
@@ -37,7 +41,7 @@ Note that legs switched only by the neighbouring code bits cannot do this. CMP(k
 
 ### Sizing
 
-The steps are solved from DC sweeps of VOUT. Per corner and per candidate size, a deck first sets VTBN so that each pull-down sinks 4 uA with every output high. It then sweeps VTB with VOUT at the centre of the DREF window (0.793 V) to place the lower comparator's trip point there, as the trip-point modulator will. Last, it sweeps VOUT and reads each trip point where Ci crosses VOUT/2.
+The steps are solved from DC sweeps of VOUT. Per corner and per candidate size, a deck holds the two comparators of a pair and the trip-point modulator (see `doc/tpm.md`). VTBN comes from the TPM's diode of four cmp_n leaves fed with the bias generator's IB_TPM current at that corner, so each pull-down carries about that current. The deck then searches Q with VOUT at the centre of the DREF window (0.793 V) to place the lower comparator's trip point there within one step of Q. Last, it sweeps VOUT and reads each trip point where Ci crosses VOUT/2.
 
 1. CMP0 gets 12 sense leaves and every comparator 4 pull-down leaves.
 2. The sense count of CMP1, CMP2 and CMP3 in turn is the smallest count, found by bisection, whose narrow step to the comparator above is at least 10 mV at every corner with every leg off.
@@ -45,7 +49,7 @@ The steps are solved from DC sweeps of VOUT. Per corner and per candidate size, 
 
 A step set by a width ratio grows with absolute temperature, so the cold corners decide both. The trips bench (`benches/trips.sp`) then runs on the written netlist at every corner and prints all four trip points in every code state. The tool writes them to `build/ldo/trips.txt`.
 
-Until the trip-point modulator and the bias generator exist, the tool and the bench drive VTB and VTBN from their own sources, set by the DC searches above.
+Every deck takes VTB from the TPM and finds Q by a search in its control block, so no deck drives VTB or VTBN from a source of its own.
 
 ## Results
 
@@ -66,21 +70,23 @@ The power unit came out at 19 slices (W = 76 um). The weakest corner is ss_hot, 
 | ss_passive | 3.603 | 8.06 |
 | ff_passive | 5.736 | 12.83 |
 
-The quantizer came out at 12, 15, 19 and 24 sense leaves for CMP0 to CMP3, 4 pull-down leaves each and one step leg each. The four comparators draw 11.0 to 14.6 uA from VOUT at ss_cold and 11.0 to 14.9 uA at ff_hot, depending on the code state.
+The quantizer came out at 12, 15, 19 and 25 sense leaves for CMP0 to CMP3, 4 pull-down leaves each and one step leg each. Each pull-down carries about the bias generator's IB_TPM current, which is PTAT: 2.53 uA at ss_cold and 6.30 uA at ff_hot (`build/ldo/bias.txt`). The four comparators draw 8.6 to 11.8 uA from VOUT at ss_cold and 20.3 to 28.2 uA at ff_hot, depending on the code state.
 
 | Corner | Step next to VAREF (mV) | Smallest step (mV) |
 |---|---|---|
-| tt | 25.97 | 12.87 |
-| ss_cold | 21.66 | 10.73 |
-| ff_hot | 32.13 | 15.99 |
-| ss_hot | 32.77 | 16.29 |
-| ff_cold | 21.50 | 10.62 |
-| ff_hot_low | 32.10 | 15.99 |
-| sf | 25.84 | 12.81 |
-| fs | 26.10 | 12.93 |
-| ss_passive | 26.17 | 12.97 |
-| ff_passive | 25.77 | 12.76 |
+| tt | 29.98 | 15.00 |
+| ss_cold | 21.80 | 10.89 |
+| ff_hot | 42.68 | 21.43 |
+| ss_hot | 39.31 | 19.69 |
+| ff_cold | 24.24 | 12.15 |
+| ff_hot_low | 42.19 | 21.19 |
+| sf | 29.76 | 14.88 |
+| fs | 30.18 | 15.09 |
+| ss_passive | 30.68 | 15.37 |
+| ff_passive | 29.34 | 14.65 |
 
-After extraction, sign-off measured a worst step next to VAREF of 21.66 mV at ss_cold (rows need at least 15 mV) and a smallest step of 7.96 mV over 30 mismatch samples at tt (sample 29).
+The steps grow with temperature and with the pull-down current, so the hot corners, where the bias current is highest, have steps about twice as wide as the cold ones. With a fixed 4 uA the step next to VAREF was 32.1 mV at ff_hot, and with the bias generator it is 42.7 mV. The droop bench will show what that costs.
 
-The speed of the comparators is not sized yet. With 4 uA pull-downs, CMP0 switches 2.8 ns after VOUT crosses its trip point at ff_hot when VOUT falls at 23 mV/ns (schematic, the run of case R2-2 in `doc/design_review.rst`). The droop budget wants less than 2 ns at ss_cold, so the bias current and the driver taper will be sized together with the droop bench.
+After extraction, sign-off runs the trips bench on the quantizer with its TPM and on the bias generator, whose IB_TPM output sets the pull-down current (2.55 uA at ss_cold and 6.30 uA at ff_hot, extracted). It measured a worst step next to VAREF of 21.87 mV at ss_cold (rows need at least 15 mV) and a smallest step of 10.05 mV over 30 mismatch samples at tt (sample 12).
+
+The speed of the comparators is not sized yet. With 4 uA pull-downs and VTB from a source, CMP0 switches 2.8 ns after VOUT crosses its trip point at ff_hot when VOUT falls at 23 mV/ns (schematic, the run of case R2-2 in `doc/design_review.rst`). The droop budget wants less than 2 ns at ss_cold, so the bias current and the driver taper will be sized together with the droop bench.

@@ -21,7 +21,7 @@ In code states 0, 1, 3 and 4 the stronger device now sits at CMP1, and its trip 
 
 Whether the swap also breaks the ripple row depends on where the DB controller leaves Q at each load, which needs the steady bench. In every code state the thermometer order is broken: with VOUT between the two trip points, CMP1 reads above and CMP2 below, so unit 2 is on while unit 1 is off. The ripple entry stays listed until the steady bench can show it at 0.5, 5 and 9 mA.
 
-The table comes from `make size` in a copy of the tree with the patch applied (`patch -p1 < tests/faults/swap_cmp12.patch`), run on 2026-12-20. It is `build/ldo/trips.txt` of that copy, with the last column added. Values are in mV.
+The table comes from `make size` in a copy of the tree with the patch applied (`patch -p1 < tests/faults/swap_cmp12.patch`), run on 2026-12-20. That was before the trip-point modulator and the bias generator existed, with VTB and VTBN from the bench's own sources and 4 uA pull-downs, so the values differ from the present design. The patch now sits before the range check of Q, and sign-off's faults check catches it on the present design. It is `build/ldo/trips.txt` of that copy, with the last column added. Values are in mV.
 
 | Corner | State | CMP0 | CMP1 | CMP2 | CMP3 | CMP1 - CMP2 |
 |---|---|---|---|---|---|---|
