@@ -39,7 +39,7 @@ Code states 0 to 3 are all required at every corner, which covers loads up to th
 
 ## Trips bench
 
-`benches/trips.sp` drives Q0 to Q11 from sources and places each code state's toggling comparator by a binary search in its control block. From the most significant bit down, it sets a bit, runs an operating point with VOUT at the window centre, and keeps the bit while CMPk's output is still high, that is, while its trip point still lies below the centre. It then sweeps VOUT as before. The bench also instantiates the bias generator. Its first operating point reads the IB_TPM output into a copy of the TPM's VTBN diode, and a current source then carries that current into VTBN while the generator is switched off, so the pull-down current at each corner (and in each mismatch sample) is the bias generator's own. Left on, the generator sent every operating point of the search through gmin stepping, which doubled the run time. The tool runs the same bench on the schematic netlists, and sign-off on the extracted ones. The sizing decks, which hold no bias generator, take its IB_TPM current at each corner from the bias sizing step instead.
+`benches/trips.sp` drives Q0 to Q11 from sources and places each code state's toggling comparator by a binary search in its control block. From the most significant bit down, it sets a bit, runs an operating point with VOUT at the window centre, and keeps the bit while CMPk's output is still high, that is, while its trip point still lies below the centre. It then sweeps VOUT as before. The bench also instantiates the bias generator. Its first operating point reads the IB_TPM output into a copy of the TPM's VTBN diode, and a current source then carries that current into VTBN while the generator is switched off, so the pull-down current at each corner (and in each mismatch sample) is the bias generator's own. Left on, the generator sent every operating point of the search through gmin stepping, which doubled the run time. The tool runs the same bench on the schematic netlists, and sign-off on the extracted ones. On the extracted netlists at ss_cold, the first operating point, with the generator on, failed gmin and source stepping and converged only by ngspice's transient fallback, which sign-off notes. The IB_TPM current it read there (2.555 uA) lies within 1.2 % of the schematic value of the sizing step (2.525 uA), so the generator was found in its running state, not in its zero-current one. The sizing decks, which hold no bias generator, take its IB_TPM current at each corner from the bias sizing step instead.
 
 ## Q range table
 
