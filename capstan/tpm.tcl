@@ -51,8 +51,8 @@ proc ::capstan::tpm::state_lines {state vdd} {
 }
 
 # Quantizer with its TPM, the VAREF and bias sources, and the code sources.
-# A compact circuit holds one group per set of parallel leaves, for sizing
-# decks without mismatch; the range deck and the trips bench use the leaves.
+# A compact circuit holds one group per set of parallel leaves, for the
+# TPM's own decks, which have no mismatch; the trips bench uses the leaves.
 proc ::capstan::tpm::circuit {spec sizes current {compact 0}} {
     set text ""
     set qs [lmap bit [::capstan::netlist::bits] {string cat q $bit}]

@@ -35,6 +35,8 @@ The TPM is sized in two parts, at every corner of the spec dict and with the bia
 2. Still before the comparators, the ratio of one coarse leg to one fine leg is simulated at Q = 0, 2047 and 4095 at every corner. The number of fine bits is the largest for which all fine bits together stay 5 % below one coarse leg at the least ratio. Every higher bit is a power of two of coarse legs. The comparator decks then place VTB through this TPM by a search of Q.
 3. After the comparators, `::capstan::tpm::check_range` runs a range deck at every corner. It checks that VTB rises across each carry of the binary code (Q = 2^i - 1 to 2^i), that CMP0 at Q = 0 in code state 0 trips at least 10 mV below the window centre, and that CMP3 in code state 3 at Q = 4095 trips at least 10 mV above it. Any failure stops the tool.
 
+These decks, like the comparator pair decks, replace each set of parallel leaves by one device with a multiplier. Without mismatch that is exact (test `tpm-6.1` finds the same trip point to 0.01 mV) and about ten times faster. The trips bench and the mismatch draw keep every leaf.
+
 Code states 0 to 3 are all required at every corner, which covers loads up to three units plus the assist even at the fast corners. The range is far larger than any corner needs, because the coarse leg is the smallest device that still matches the fine legs over corners.
 
 ## Trips bench
