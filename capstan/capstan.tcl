@@ -190,10 +190,5 @@ if {[catch {
         default usage
     }
 } message options]} {
-    if {[dict get $options -errorcode] eq "CAPSTAN"} {
-        puts stderr "capstan: $message"
-    } else {
-        puts stderr "capstan: [dict get $options -errorinfo]"
-    }
-    exit 1
+    ::capstan::spec::exit_on $message $options
 }

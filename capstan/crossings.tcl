@@ -67,10 +67,5 @@ if {[catch {
         exit 1
     }
 } message options]} {
-    if {[dict get $options -errorcode] eq "CAPSTAN"} {
-        puts stderr "capstan: $message"
-    } else {
-        puts stderr "capstan: [dict get $options -errorinfo]"
-    }
-    exit 1
+    ::capstan::spec::exit_on $message $options
 }

@@ -235,3 +235,13 @@ proc ::capstan::spec::signoff_corners {spec} {
     }
     return $names
 }
+
+# Last words of a command-line script: a CAPSTAN error in one line, any other with its trace
+proc ::capstan::spec::exit_on {message options} {
+    if {[dict get $options -errorcode] eq "CAPSTAN"} {
+        puts stderr "capstan: $message"
+    } else {
+        puts stderr "capstan: [dict get $options -errorinfo]"
+    }
+    exit 1
+}

@@ -2,7 +2,6 @@
 
 namespace eval ::capstan::tpm {
     variable design {
-        pulldown_count 4
         diode_count 4
         margin 10e-3
         carry_margin 0.05
@@ -55,7 +54,6 @@ proc ::capstan::tpm::state_lines {state vdd} {
 # TPM's own decks, which have no mismatch; the trips bench uses the leaves.
 proc ::capstan::tpm::circuit {spec sizes current {compact 0}} {
     set text ""
-    set qs [lmap bit [::capstan::netlist::bits] {string cat q $bit}]
     if {$compact} {
         foreach leaf {cmp_p cmp_n cmp_x} {
             append text [::capstan::netlist::group $leaf]
@@ -68,20 +66,20 @@ proc ::capstan::tpm::circuit {spec sizes current {compact 0}} {
                 append text "xx$index c$index vtbn s$index 0 cmp_x_group count=$legs\n"
             }
         }
-        append text [compact_lines $sizes]
-        append text "vvss vss 0 0\n"
+        append text [deck_lines $spec $sizes]
     } else {
         foreach leaf {cmp_p cmp_n cmp_x tpm_leg tpm_fine} {
             append text [::capstan::netlist::leaf $leaf]
         }
         append text [::capstan::netlist::quantizer $sizes]
+        set qs [lmap bit [::capstan::netlist::bits] {string cat q $bit}]
         append text "xq vout varef vtb vtbn 0 [join $qs] s0 s1 s2 s3 c0 c1 c2 c3 quantizer\n"
+        append text "vref varef 0 [dict get $spec varef]\n"
+        foreach q $qs {
+            append text "v$q $q 0 0\n"
+        }
     }
-    append text "vref varef 0 [dict get $spec varef]\nvout vout 0 [dict get $spec varef]\n"
-    append text "ibias 0 vtbn $current\n"
-    foreach q $qs {
-        append text "v$q $q 0 0\n"
-    }
+    append text "vout vout 0 [dict get $spec varef]\nibias 0 vtbn $current\n"
     append text "vs0 s0 0 0\nvs1 s1 0 0\nvs2 s2 0 0\nvs3 s3 0 0\nehalf half 0 vout 0 0.5\n"
 }
 
@@ -116,7 +114,7 @@ echo $name = \$&$name"
 proc ::capstan::tpm::sizes_with {sizes base weights} {
     variable design
     dict set sizes tpm_base $base
-    dict set sizes tpm_pulldown [dict get $design pulldown_count]
+    dict set sizes tpm_pulldown [dict get $::capstan::comparators::design pulldown_count]
     dict set sizes tpm_diode [dict get $design diode_count]
     dict set sizes tpm_bits $weights
     return $sizes
@@ -265,7 +263,7 @@ proc ::capstan::tpm::size {spec first currents workers} {
     variable design
     set centre [expr {([dict get $spec vdref_l] + [dict get $spec vdref_h]) / 2.0}]
     set limit [expr {$centre - [dict get $design margin]}]
-    set sizes [dict create cmp_p [list $first $first $first $first] cmp_n [dict get $design pulldown_count] cmp_x {0 0 0 0}]
+    set sizes [dict create cmp_p [list $first $first $first $first] cmp_n [dict get $::capstan::comparators::design pulldown_count] cmp_x {0 0 0 0}]
 
     # largest replica whose Q = 0 trip point stays below the window at every corner
     set low 1
