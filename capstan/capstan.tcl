@@ -2,7 +2,7 @@
 # capstan: sizes, tiles and checks the LDO from a spec dict
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec ngspice corners decks netlist power drivers bias comparators tpm output_cap quiescent units audit check droop} {
+foreach part {spec ngspice corners decks netlist power drivers bias comparators tpm db_controller output_cap quiescent units audit check droop} {
     source [file join $root capstan $part.tcl]
 }
 
@@ -63,6 +63,7 @@ proc size {spec source workers} {
     foreach key {cmp_p cmp_n cmp_x} {
         dict set sizes $key [dict get $comparators $key]
     }
+    dict set sizes dbr_switch [dict get $::capstan::comparators::design replica_switches]
 
     puts "capstan: range of Q"
     set sizes [dict merge $sizes [dict get $tpm sizes]]
@@ -99,6 +100,13 @@ proc size {spec source workers} {
     write_text [file join $build bias_operating.txt] [dict get $bias operating]
     write_text [file join $build output_cap.txt] $cap_report
     write_text [file join $build quiescent.txt] $quiescent_report
+
+    # step schedule of the DB controller from the Q range table just written
+    puts "capstan: DB controller"
+    set db_controller [::capstan::db_controller::size $spec [file join $build tpm.txt]]
+    set db_report [::capstan::db_controller::report $db_controller]
+    puts -nonewline $db_report
+    write_text [file join $build db_controller.txt] $db_report
 }
 
 proc speed_report {speed currents} {
@@ -130,7 +138,7 @@ proc tile {spec} {
     set build [file join build [dict get $spec name]]
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set env(BUILD) $build
-    foreach script {layout/tile.tcl layout/bias.tcl layout/output_cap.tcl layout/drivers.tcl layout/fast_loop.tcl} {
+    foreach script {layout/tile.tcl layout/bias.tcl layout/output_cap.tcl layout/drivers.tcl layout/db_replicas.tcl layout/fast_loop.tcl} {
         exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >@ stdout 2>@ stderr
     }
 }

@@ -15,6 +15,7 @@ namespace eval ::capstan::comparators {
         most_legs 4
         delay_target 2.6e-9
         most_units 8
+        replica_switches 8
     }
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }

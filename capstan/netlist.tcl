@@ -37,6 +37,10 @@ XS X Q VTB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1}
             ports {OUT IN VSS}
             body {XM OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1}
         }
+        dbr_sw {
+            ports {D G S VSS}
+            body {XM D G S VSS sg13_lv_nmos w=1u l=0.13u ng=1}
+        }
         cmim_unit {
             ports {VOUT VSS}
             body {XC VOUT VSS cap_cmim w=75u l=75u}
@@ -169,6 +173,49 @@ proc ::capstan::netlist::drivers {sizes} {
     subckt drivers [drivers_ports] $lines
 }
 
+proc ::capstan::netlist::db_replicas_ports {} {
+    concat {VIN VSS VTB VTBN VDREF_H VDREF_L EN} [lmap index {0 1 2 3} {string cat RH $index}] \
+        [lmap index {0 1 2 3} {string cat RL $index}]
+}
+
+# One replica pair per comparator, each replica made of that comparator's
+# own leaves with the step leg off and the source on VDREF_H or VDREF_L.
+# EN closes dbr_switch parallel switches between the sense drain and the
+# pull-downs, so with EN low no current flows. The pull-downs must keep
+# their sources on VSS, so the switch is on the drain side. Its drop lowers
+# the pull-downs' drain voltage against the comparator's own at the trip
+# point, which offsets the replica by about 4 mV for one switch at tt, so
+# the switch is made wide. A NAND with EN buffers the output to VIN levels,
+# so that with EN low, when the output floats up to VDREF, the buffer draws
+# no current. Its input device is the driver's first-stage NMOS with its
+# source on VSS and the EN device above it, so its threshold stays close to
+# the driver's. RHi and RLi are high while that DREF lies above the
+# replica's trip point.
+proc ::capstan::netlist::db_replicas {sizes} {
+    set lines {}
+    foreach side {H L} {
+        foreach index {0 1 2 3} {
+            set name $side$index
+            for {set j 0} {$j < [lindex [dict get $sizes cmp_p] $index]} {incr j} {
+                lappend lines "xp${name}_$j VDREF_$side VTB O$name cmp_p"
+            }
+            for {set j 0} {$j < [dict get $sizes dbr_switch]} {incr j} {
+                lappend lines "xe${name}_$j O$name EN D$name VSS dbr_sw"
+            }
+            for {set j 0} {$j < [dict get $sizes cmp_n]} {incr j} {
+                lappend lines "xn${name}_$j D$name VTBN VSS cmp_n"
+            }
+            for {set j 0} {$j < [lindex [dict get $sizes cmp_x] $index]} {incr j} {
+                lappend lines "xx${name}_$j D$name VTBN VSS VSS cmp_x"
+            }
+            lappend lines "xba$name X$name O$name VIN drv_p" "xbb$name X$name EN VIN drv_p" \
+                "xbc$name X$name EN M$name VSS dbr_sw" "xbd$name M$name O$name VSS drv_n" \
+                "xbe$name R$side$index X$name VIN drv_p" "xbf$name R$side$index X$name VSS drv_n"
+        }
+    }
+    subckt db_replicas [db_replicas_ports] $lines
+}
+
 proc ::capstan::netlist::fast_loop_ports {} {
     concat {VIN VOUT VSS VTB VTBN VAREF} [lmap bit [bits] {string cat Q $bit}]
 }
@@ -194,8 +241,9 @@ proc ::capstan::netlist::write {sizes folder source} {
     set blocks [dict create \
         power_stage [list punit_slice [power_stage $sizes]] \
         quantizer [list {cmp_p cmp_n cmp_x tpm_leg tpm_fine} [quantizer $sizes]] \
-        drivers [list {drv_p drv_n} [drivers $sizes]]]
-    foreach name {punit_slice cmp_p cmp_n cmp_x tpm_leg tpm_fine drv_p drv_n} {
+        drivers [list {drv_p drv_n} [drivers $sizes]] \
+        db_replicas [list {cmp_p cmp_n cmp_x drv_p drv_n dbr_sw} [db_replicas $sizes]]]
+    foreach name {punit_slice cmp_p cmp_n cmp_x tpm_leg tpm_fine drv_p drv_n dbr_sw} {
         write_file [file join $folder $name.spice] "$header[leaf $name]"
     }
     dict for {name block} $blocks {
@@ -206,7 +254,7 @@ proc ::capstan::netlist::write {sizes folder source} {
         }
         write_file [file join $folder $name.spice] "$all$text"
     }
-    return [concat {punit_slice cmp_p cmp_n cmp_x tpm_leg tpm_fine drv_p drv_n} [dict keys $blocks]]
+    return [concat {punit_slice cmp_p cmp_n cmp_x tpm_leg tpm_fine drv_p drv_n dbr_sw} [dict keys $blocks]]
 }
 
 proc ::capstan::netlist::write_file {path text} {

@@ -1,0 +1,305 @@
+# Tiles db_replicas from the comparator, switch and buffer leaves and the counts in $BUILD/sizes.tcl
+
+source layout/common.tcl
+
+# tracks of the comparator leaves, as in the quantizer rows, in um from the leaf's bottom edge
+set tracks {bias {0.15 0.45} step {0.75 1.05} code {1.80 2.10} supply {2.85 3.35}}
+
+# um: first sense leaf past the left-hand buses, gaps either side of the
+# enable switches, gap between buffer columns
+set p_start 3.4
+set switch_gap {0.8 1.0}
+set column_gap 1.2
+
+proc span {name y} {
+    lassign [dict get $::tracks $name] bottom top
+    list [expr {$y + $bottom}] [expr {$y + $top}]
+}
+
+# Metal1 track up to a 1 um Metal3 bus at x
+proc bus_tap {x y0 y1} {
+    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
+    rect via1 [expr {$x + 0.10}] [expr {$y0 + 0.05}] [expr {$x + 0.40}] [expr {$y1 - 0.05}]
+    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
+}
+
+# Metal2 track onto a 1 um Metal3 bus at x
+proc bus_via {x y0 y1} {
+    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
+    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
+}
+
+# Metal2 down onto Metal1 through one Via1 centred at x, y
+proc drop {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc count {sizes key length minimum} {
+    if {![dict exists $sizes $key]} {
+        error "sizes.tcl has no $key"
+    }
+    set value [dict get $sizes $key]
+    if {[llength $value] != $length} {
+        error "sizes.tcl: $key needs $length counts, not '$value'"
+    }
+    foreach number $value {
+        if {![string is integer -strict $number] || $number < $minimum} {
+            error "sizes.tcl: $key holds '$number', not an integer of at least $minimum"
+        }
+    }
+    return $value
+}
+
+proc band {mag name} {
+    lassign [pin_shape $mag $name] layer x0 y0 x1 y1
+    list $y0 $y1
+}
+
+proc same {a b} {
+    expr {abs([lindex $a 0] - [lindex $b 0]) < 0.001 && abs([lindex $a 1] - [lindex $b 1]) < 0.001}
+}
+
+# Eight replica rows, H0 to H3 on VDREF_H and L0 to L3 on VDREF_L above them.
+# A row holds its comparator's cmp_p leaves, the enable switches side by
+# side, the cmp_n and cmp_x leaves, and past the right-hand buses the NAND
+# and inverter that buffer O to VIN levels. The buffer is a drv_p row on a
+# drv_n row as in the drivers, in four columns: drv_p (EN) on dbr_sw (EN),
+# drv_n (O) alone, drv_p (O) alone, and the inverter. The two lone leaves
+# sit apart because a drv_p on a drv_n would join X and M at their shared
+# edge, so X crosses the lone drv_n on Metal3.
+proc db_replicas {sizes build} {
+    global p_start switch_gap column_gap
+    set p_counts [count $sizes cmp_p 4 1]
+    set n_count [count $sizes cmp_n 1 1]
+    set x_counts [count $sizes cmp_x 4 0]
+    set switches [count $sizes dbr_switch 1 1]
+
+    lassign [leaf_size cmp_p] p_width cmp_height
+    set n_width [lindex [leaf_size cmp_n] 0]
+    set x_width [lindex [leaf_size cmp_x] 0]
+    lassign [leaf_size dbr_sw] switch_width switch_height
+    lassign [leaf_size drv_p] dp_width dp_height
+    lassign [leaf_size drv_n] dn_width dn_height
+    set p [mag_read cells/drv_p.mag]
+    set n [mag_read cells/drv_n.mag]
+    set switch [mag_read cells/dbr_sw.mag]
+
+    # the buffer leaves must stack as in the drivers, with dbr_sw in place of a drv_n
+    lassign [band $p IN] p_in0 p_in1
+    lassign [band $p OUT] p_out0 p_out1
+    lassign [band $n IN] n_in0 n_in1
+    lassign [band $n OUT] n_out0 n_out1
+    if {abs($p_in0) > 0.001 || abs($p_out0) > 0.001
+            || abs($n_in1 - $dn_height) > 0.001 || abs($n_out1 - $dn_height) > 0.001} {
+        error "drv_p must keep IN and OUT on its bottom edge and drv_n on its top edge"
+    }
+    if {abs($switch_height - $dn_height) > 0.001 || ![same [band $switch G] [list $n_in0 $n_in1]]
+            || ![same [band $switch D] [list $n_out0 $n_out1]] || ![same [band $switch VSS] [band $n VSS]]} {
+        error "dbr_sw must be as high as drv_n and keep G, D and VSS on the tracks of IN, OUT and VSS"
+    }
+    set edge $dn_height
+    set stack [expr {$dn_height + $dp_height}]
+    set in [list $n_in0 [expr {$edge + $p_in1}]]
+    set out [list $n_out0 [expr {$edge + $p_out1}]]
+    set vss [band $n VSS]
+    lassign [band $p VIN] v0 v1
+    set vin [list [expr {$edge + $v0}] [expr {$edge + $v1}]]
+    set source [band $switch S]
+
+    # lines over the comparator leaves, the EN line on Metal1 and O on Metal2
+    set en_line [list [expr {$cmp_height + 0.15}] [expr {$cmp_height + 0.45}]]
+    set o_line [list [expr {$cmp_height + 0.70}] [expr {$cmp_height + 1.00}]]
+    set pitch [expr {max($stack, $cmp_height + 1.2)}]
+
+    # columns
+    lassign $switch_gap left_gap right_gap
+    set switch_x [expr {$p_start + [tcl::mathfunc::max {*}$p_counts] * $p_width + $left_gap}]
+    set switch_end [expr {$switch_x + $switches * $switch_width}]
+    set n_start [expr {$switch_end + $right_gap}]
+    set cmp_end [expr {$n_start + $n_count * $n_width + [tcl::mathfunc::max {*}$x_counts] * $x_width}]
+    set east [expr {$cmp_end + 1.0}]
+    set vtbn_bus $east
+    set vss_bus [expr {$east + 1.6}]
+    set en_bus [expr {$east + 3.2}]
+    set a_left [expr {$en_bus + 2.0}]
+    set a_right [expr {$a_left + max($dp_width, $switch_width)}]
+    set d_left [expr {$a_right + $column_gap}]
+    set d_right [expr {$d_left + $dn_width}]
+    set b_left [expr {$d_right + $column_gap}]
+    set b_right [expr {$b_left + $dp_width}]
+    set c_left [expr {$b_right + $column_gap}]
+    set c_right [expr {$c_left + max($dp_width, $dn_width)}]
+    set vin_bus [expr {$c_right + 1.0}]
+    set right [expr {$vin_bus + 1.0}]
+    set top [expr {8 * $pitch}]
+
+    load db_replicas -silent
+    set row 0
+    foreach side {H L} {
+        foreach index {0 1 2 3} {
+            set name $side$index
+            set y [expr {$row * $pitch}]
+            lassign [list [expr {$y + [lindex $in 0]}] [expr {$y + [lindex $in 1]}]] i0 i1
+            lassign [list [expr {$y + [lindex $out 0]}] [expr {$y + [lindex $out 1]}]] o0 o1
+            lassign [list [expr {$y + [lindex $en_line 0]}] [expr {$y + [lindex $en_line 1]}]] e0 e1
+            lassign [list [expr {$y + [lindex $o_line 0]}] [expr {$y + [lindex $o_line 1]}]] l0 l1
+            lassign [list [expr {$y + [lindex $source 0]}] [expr {$y + [lindex $source 1]}]] s0 s1
+            lassign [list [expr {$y + [lindex $vss 0]}] [expr {$y + [lindex $vss 1]}]] r0 r1
+
+            # comparator leaves
+            set x $p_start
+            for {set j 0} {$j < [lindex $p_counts $index]} {incr j} {
+                place cmp_p xp${name}_$j $x $y
+                set x [expr {$x + $p_width}]
+            }
+            set p_end $x
+            for {set j 0} {$j < $switches} {incr j} {
+                place dbr_sw xe${name}_$j [expr {$switch_x + $j * $switch_width}] $y
+            }
+            set x $n_start
+            for {set j 0} {$j < $n_count} {incr j} {
+                place cmp_n xn${name}_$j $x $y
+                set x [expr {$x + $n_width}]
+            }
+            for {set j 0} {$j < [lindex $x_counts $index]} {incr j} {
+                place cmp_x xx${name}_$j $x $y
+                set x [expr {$x + $x_width}]
+            }
+            set n_end $x
+
+            # VDREF supply strap
+            lassign [span supply $y] y0 y1
+            rect metal1 0 $y0 $p_start $y1
+            bus_tap 0 $y0 $y1
+
+            # VTB
+            lassign [span bias $y] y0 y1
+            rect metal1 1.6 $y0 $p_start $y1
+            bus_tap 1.6 [expr {$y0 - 0.03}] [expr {$y1 + 0.03}]
+
+            # O from the sense drains to the switch and up to the O line
+            lassign [span code $y] c0 c1
+            rect metal2 $p_end $c0 $switch_x $c1
+            rect metal2 [expr {$switch_x - 0.55}] $c0 $switch_x [expr {$y + $n_out1}]
+            rect metal2 [expr {$switch_x - 0.55}] $c0 [expr {$switch_x - 0.25}] $l1
+            rect metal2 [expr {$switch_x - 0.55}] $l0 [expr {$d_right + 0.55}] $l1
+
+            # EN up from the switch gates to the EN line
+            set middle [expr {($switch_x + $switch_end) / 2}]
+            rect metal1 [expr {$middle - 0.15}] $i0 [expr {$middle + 0.15}] $e1
+            rect metal1 [expr {$middle - 0.15}] $e0 [expr {$en_bus + 1.0}] $e1
+            bus_tap $en_bus $e0 $e1
+
+            # switch bodies over to the VSS strap of the pull-downs
+            set strap [expr {$switch_end + 0.25}]
+            lassign [span supply $y] y0 y1
+            rect metal1 $switch_end $r0 [expr {$strap + 0.3}] $r1
+            rect metal1 $strap $r0 [expr {$strap + 0.3}] $y1
+            rect metal1 $strap $y0 $n_start $y1
+
+            # switch sources onto the pull-down drains
+            rect metal2 $switch_end $s0 $n_start $s1
+            rect metal2 [expr {$n_start - 0.3}] $s0 $n_start $c1
+
+            # VTBN
+            lassign [span bias $y] y0 y1
+            rect metal1 $n_end $y0 [expr {$vtbn_bus + 1.0}] $y1
+            bus_tap $vtbn_bus [expr {$y0 - 0.03}] [expr {$y1 + 0.03}]
+
+            # VSS, with the step legs held off
+            lassign [span supply $y] y0 y1
+            rect metal1 $n_end $y0 [expr {$vss_bus + 1.0}] $y1
+            bus_tap $vss_bus $y0 $y1
+            lassign [span step $y] y0 y1
+            if {[lindex $x_counts $index] > 0} {
+                rect metal2 $n_end $y0 [expr {$vss_bus + 0.95}] $y1
+            }
+            rect metal2 [expr {$vss_bus + 0.05}] $r0 [expr {$vss_bus + 0.95}] $y1
+            rect metal1 $vss_bus $r0 $c_right $r1
+            bus_tap $vss_bus $r0 $r1
+
+            # buffer leaves
+            place drv_p xba$name $a_left [expr {$y + $edge}]
+            place dbr_sw xbc$name $a_left $y
+            place drv_n xbd$name $d_left $y
+            place drv_p xbb$name $b_left [expr {$y + $edge}]
+            place drv_p xbe$name $c_left [expr {$y + $edge}]
+            place drv_n xbf$name $c_left $y
+
+            # EN into the NAND
+            set middle [expr {($i0 + $i1) / 2}]
+            rect metal2 [expr {$en_bus + 0.05}] [expr {$middle - 0.15}] [expr {$a_left - 0.3}] [expr {$middle + 0.15}]
+            rect via2 [expr {$en_bus + 0.60}] [expr {$middle - 0.1}] [expr {$en_bus + 0.90}] [expr {$middle + 0.1}]
+            drop [expr {$a_left - 0.45}] $middle
+            rect metal1 [expr {$a_left - 0.6}] $i0 $a_left $i1
+
+            # O down from its line onto both lone leaves
+            rect metal2 [expr {$d_right + 0.25}] [expr {$middle - 0.15}] [expr {$d_right + 0.55}] $l1
+            drop [expr {$d_right + 0.4}] $middle
+            rect metal1 $d_right $i0 $b_left $i1
+
+            # X from both pull-ups over the lone drv_n, then into the inverter
+            set x0 [expr {$y + $edge}]
+            set x1 [expr {$o1 + 0.3}]
+            foreach x [list $a_right [expr {$b_left - 0.3}]] {
+                rect metal2 $x $x0 [expr {$x + 0.3}] $x1
+                rect via2 [expr {$x + 0.05}] [expr {$x1 - 0.25}] [expr {$x + 0.25}] [expr {$x1 - 0.05}]
+            }
+            rect metal3 $a_right [expr {$x1 - 0.3}] $b_left $x1
+            rect metal2 $b_right $o0 [expr {$b_right + 0.55}] $o1
+            drop [expr {$b_right + 0.4}] [expr {($o0 + $o1) / 2}]
+            rect metal1 [expr {$b_right + 0.25}] $i0 $c_left $i1
+
+            # M from the switch source to the drain of the O pull-down
+            rect metal2 [expr {$a_left + $switch_width}] $s0 $d_left $s1
+            rect metal2 [expr {$d_left - 0.3}] $s0 $d_left [expr {$y + $n_out1}]
+
+            # output
+            rect metal2 $c_right $o0 $right $o1
+            pin R$name [expr {$row + 8}] metal2 [expr {$right - 0.4}] [expr {$o0 + 0.05}] $right [expr {$o1 - 0.05}]
+
+            # VIN rail
+            lassign $vin v0 v1
+            rect metal1 $a_left [expr {$y + $v0}] $right [expr {$y + $v1}]
+            bus_tap $vin_bus [expr {$y + $v0}] [expr {$y + $v1}]
+
+            incr row
+        }
+    }
+
+    # buses; VDREF_H and VDREF_L share the left-hand column
+    set half [expr {4 * $pitch}]
+    rect metal3 0 0 1.0 [expr {$half - 0.2}]
+    rect metal3 0 [expr {$half + 0.2}] 1.0 $top
+    foreach {name index bottom} [list VDREF_H 5 0 VDREF_L 6 $half] {
+        set middle [expr {$bottom + $half / 2}]
+        pin $name $index metal3 0.3 [expr {$middle - 0.2}] 0.7 [expr {$middle + 0.2}]
+    }
+    set middle [expr {$top / 2}]
+    foreach {name index x} [list VIN 1 $vin_bus VSS 2 $vss_bus VTB 3 1.6 VTBN 4 $vtbn_bus EN 7 $en_bus] {
+        rect metal3 $x 0 [expr {$x + 1.0}] $top
+        pin $name $index metal3 [expr {$x + 0.3}] [expr {$middle - 0.2}] [expr {$x + 0.7}] [expr {$middle + 0.2}]
+    }
+
+    puts [format "tile: db_replicas is %.2f um by %.2f um, cmp_p %s" $right $top $p_counts]
+    write_cell db_replicas $build
+}
+
+if {[catch {
+    if {![info exists env(BUILD)]} {
+        error "BUILD is not set"
+    }
+    set build $env(BUILD)
+    set sizes [source [file join $build sizes.tcl]]
+    file mkdir [file join $build mag] [file join $build gds]
+
+    drc off
+    snap internal
+    units microns
+    addpath cells
+    db_replicas $sizes $build
+} message]} {
+    puts stderr "tile: $message"
+    exit 1
+}
+quit -noprompt
