@@ -3,7 +3,7 @@ SPEC ?= tests/cases/ldo.tcl
 # may use and ignore OpenMP's thread settings, which nproc also honours.
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all size layout check droop test signoff clean
+.PHONY: all size layout check droop mixed test signoff clean
 
 all:
 	$(MAKE) size
@@ -22,6 +22,10 @@ check:
 # after make signoff, from the droop bench's runs
 droop:
 	tclsh capstan/capstan.tcl droop $(SPEC)
+
+# after make size: the DB loop with db_td.v through d_cosim, at tt
+mixed:
+	tclsh capstan/capstan.tcl mixed $(SPEC) -workers $(WORKERS)
 
 test:
 	tclsh tests/all.tcl

@@ -47,7 +47,7 @@ namespace eval ::capstan::audit {
         datasheet doc/datasheets/*.md
     }
 
-    variable statuses {pass fail not_built}
+    variable statuses {pass fail not_built partial}
     variable review_rows 11
 }
 
@@ -197,7 +197,7 @@ proc ::capstan::audit::read_invariants {path} {
             fail "$path line $number: $name has no status"
         }
         if {$status ni $statuses} {
-            fail "$path line $number: status \"$status\" of $name is not pass, fail or not_built"
+            fail "$path line $number: status \"$status\" of $name is not pass, fail, not_built or partial"
         }
         if {$name ni $names} {
             fail "$path line $number: $name is not an invariant of the catalogue"
@@ -280,6 +280,7 @@ proc ::capstan::audit::open_invariants {inputs item} {
     switch -- $status {
         pass {return ""}
         not_built {return "the invariant check is not built"}
+        partial {return "the invariant holds only with a stand-in for a block that is not built"}
     }
     if {$text eq ""} {
         return "the invariant fails"

@@ -2,12 +2,12 @@
 # capstan: sizes, tiles and checks the LDO from a spec dict
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec ngspice corners decks netlist power drivers bias comparators tpm db_controller output_cap quiescent units audit check droop} {
+foreach part {spec ngspice corners decks netlist power drivers bias comparators tpm db_controller output_cap quiescent units audit check droop window mixed} {
     source [file join $root capstan $part.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: capstan.tcl size|tile|check SPEC ?-workers N?"
+    puts stderr "usage: capstan.tcl size|tile|check|mixed SPEC ?-workers N?"
     puts stderr "       capstan.tcl droop SPEC ?FOLDER?"
     exit 2
 }
@@ -178,6 +178,14 @@ proc check {spec source workers} {
     write_text $drawn "# Trips bench over $samples mismatch samples at $typical. Place $typical/N is sample N, run with seed [expr {$seed - 1}] + N.\n[::capstan::comparators::rows $table]"
     set trips [dict merge $trips [::capstan::check::read_trips $drawn]]
 
+    # DB window over the draw at every corner
+    puts "capstan: DB window, $samples samples at [llength $corners] corners"
+    set sizes [source [file join $build sizes.tcl]]
+    set currents [::capstan::window::read_currents [file join $build bias.txt]]
+    set window [::capstan::window::table $spec $sizes $currents $workers]
+    set regulated [dict get $spec varef]
+    write_text [file join $build window.txt] [::capstan::window::report $spec $window $regulated]
+
     # invariants
     set count [llength $corners]
     set results [dict create \
@@ -185,7 +193,7 @@ proc check {spec source workers} {
         assist_peak [::capstan::check::assist_peak {}] \
         identical_units [::capstan::check::units [file join $build mag power_stage.mag] [file join $root cells punit_slice.mag]] \
         dref_below_varef [::capstan::check::dref [dict get $spec varef] [dict get $spec vdref_l] [dict get $spec vdref_h]] \
-        db_window [::capstan::check::db_window]]
+        db_window [::capstan::check::db_window $spec $window $regulated]]
     set counts [dict create monotonic_trips [list $count $samples] assist_peak [list $count $samples] \
         identical_units {- -} dref_below_varef [list $count -] db_window [list $count $samples]]
     set report [::capstan::check::report $source $results $counts]
@@ -263,6 +271,7 @@ if {[catch {
         size {size $spec $source $workers}
         tile {tile $spec}
         droop {droop $spec $source $folder}
+        mixed {::capstan::mixed::check $spec $workers}
         check {
             if {![check $spec $source $workers]} {
                 exit 1

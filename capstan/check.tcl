@@ -131,9 +131,14 @@ proc ::capstan::check::units {stage leaf} {
         worst "[dict get $result units] units" where [dict get $result detail]
 }
 
-proc ::capstan::check::db_window {} {
-    dict create status not_built worst - \
-        where "the DB replicas and the assist amplifier are not built, so the effective window is not known"
+# Least margin of the effective DB window. Until the assist amplifier
+# exists the regulated VOUT is VAREF, so a window that holds is only partial.
+proc ::capstan::check::db_window {spec table regulated} {
+    set least [::capstan::window::judge $spec $table $regulated]
+    set value [dict get $least value]
+    dict create status [expr {$value >= 0 ? "partial" : "fail"}] \
+        worst [format "%.2f mV" [expr {$value * 1e3}]] \
+        where "[dict get $least where], regulated VOUT taken as VAREF, the assist amplifier's offset is not in"
 }
 
 # Items of signoff/pending under capstan:invariants:, as patterns

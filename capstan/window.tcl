@@ -319,3 +319,77 @@ proc ::capstan::window::rows {spec table regulated} {
     }
     return $text
 }
+
+# The DREF pair that gives the largest least margin over the table. With
+# the width w fixed, the top margin falls and the bottom margin rises one
+# for one with VDREF_H, and the opening is w less the largest spread of the
+# two replicas, so the best pair has all three margins equal.
+proc ::capstan::window::best {spec table regulated} {
+    variable margins
+    set spread {}
+    set top {}
+    set bottom {}
+    dict for {place values} $table {
+        foreach index {0 1 2 3} {
+            set high [dict get $values high$index]
+            set low [dict get $values low$index]
+            set comp [dict get $values comp$index]
+            dict set spread "$place, CMP$index" [expr {$low - $high}]
+            dict set top "$place, CMP$index" [expr {$comp - $high}]
+            if {$index > 0} {
+                dict set bottom "$place, CMP$index" \
+                    [expr {$comp - $low + [dict get $values leg[expr {$index - 1}]] - $comp}]
+            }
+        }
+    }
+    set most_top [lindex [::capstan::corners::worst $top max] 0]
+    set least_bottom [lindex [::capstan::corners::worst $bottom min] 0]
+    set least_spread [lindex [::capstan::corners::worst $spread min] 0]
+    set upper [expr {$regulated - [dict get $margins top] - $most_top}]
+    set lower [expr {$least_bottom - $regulated - [dict get $margins bottom]}]
+    set width [expr {($upper + $lower - 2 * $least_spread) / 3.0}]
+    set high [expr {($upper + $width - $lower) / 2.0}]
+    dict create vdref_h $high vdref_l [expr {$high - $width}] margin [expr {$width + $least_spread}]
+}
+
+# Offsets of every comparator against its replicas, per corner, in mV
+proc ::capstan::window::offsets {table} {
+    set text [format "%-12s %8s %8s %8s %8s %8s\n" corner mean_mV sigma_mV least_mV most_mV samples]
+    set corners {}
+    dict for {place values} $table {
+        set corner [lindex [split $place /] 0]
+        if {$corner eq $place} {
+            continue
+        }
+        foreach index {0 1 2 3} {
+            foreach side {high low} {
+                dict lappend corners $corner [expr {([dict get $values comp$index] - [dict get $values $side$index]) * 1e3}]
+            }
+        }
+    }
+    dict for {corner values} $corners {
+        set count [llength $values]
+        set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + ($value - $mean) ** 2}]
+        }
+        append text [format "%-12s %8.2f %8.2f %8.2f %8.2f %8d\n" $corner $mean [expr {sqrt($sum / ($count - 1))}] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] [expr {$count / 8}]]
+    }
+    return $text
+}
+
+proc ::capstan::window::report {spec table regulated} {
+    set text "# DB window: every comparator against its replica pair, nominal at every corner and over the mismatch draw.\n"
+    append text [format "# Regulated VOUT taken as %.4f V (VAREF), VDREF_L %.4f V, VDREF_H %.4f V.\n" \
+        $regulated [dict get $spec vdref_l] [dict get $spec vdref_h]]
+    append text "# Offsets are comparator less replica trip points, effective, in mV, over both replicas of all four comparators.\n"
+    append text [offsets $table]
+    set least [judge $spec $table $regulated]
+    append text [format "least margin %.2f mV at %s\n" [expr {[dict get $least value] * 1e3}] [dict get $least where]]
+    set best [best $spec $table $regulated]
+    append text [format "best DREF pair for this draw: VDREF_L %.4f V, VDREF_H %.4f V, least margin %.2f mV\n" \
+        [dict get $best vdref_l] [dict get $best vdref_h] [expr {[dict get $best margin] * 1e3}]]
+    append text [rows $spec $table $regulated]
+}

@@ -255,7 +255,7 @@ test audit-5.2 {missing invariants report} -setup fresh -body {
 test audit-5.3 {garbled invariant status} -setup fresh -body {
     set_status identical_units passed
     error_of audit
-} -result {CAPSTAN {audit: build/test/audit/invariants.txt line 5: status "passed" of identical_units is not pass, fail or not_built}}
+} -result {CAPSTAN {audit: build/test/audit/invariants.txt line 5: status "passed" of identical_units is not pass, fail, not_built or partial}}
 
 test audit-5.4 {an invariant given twice} -setup fresh -body {
     set channel [open $invariants a]

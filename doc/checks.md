@@ -12,13 +12,15 @@ Sign-off judges DRC, LVS, extraction and the specification rows after extraction
 | assist_peak | the peak assist current lies within 10 % of I_D at every corner | the assist table, once the assist is sized |
 | identical_units | every power unit has the same leaf, orientation and wiring as unit 0 | the tiled power stage |
 | dref_below_varef | VDREF_L and VDREF_H both lie below VAREF | the spec dict |
-| db_window | the effective DB window stays open with its top at least 2 mV below the regulated VOUT | the DB replicas and the assist, once built |
+| db_window | the effective DB window of every comparator stays open, its top lies at least 2 mV below the regulated VOUT and its bottom plus the wide step at least 5 mV above it | the window deck at every corner and over the draw, window.txt |
 
 The mismatch draw runs the trips bench `mc_runs` times at tt with the kit's `_mismatch` model sections. Sample N uses seed `mc_seed + N - 1`, so the draw repeats exactly. As in the corner runs, each sample places the toggling trip point of every code state at the window centre by VTB before the trip points are read. This is what the trip-point modulator will do, so a comparator offset shows up in the steps and not as a shift of all four trip points.
 
 The units are compared on the top cell's own paint, row by row. Metal that runs the full height of the stage (the VIN and VOUT buses with their via3) is common to all units and is left out. What remains in each row is the unit's gate line and its straps to the two buses. Magic writes merged paint as horizontal strips, which split differently at the ends of a bus, so the comparison is made on a canonical form of each layer and not on the rect lines of the file.
 
-The check writes `build/ldo/invariants.txt`, one line per invariant with its status (pass, fail or not_built), the number of corners and samples it covers, and the worst value with where it was found. An invariant that is not built counts as failed. The check exits 1 when a failed invariant has no `capstan:invariants:` row in `signoff/pending`, and prints a listed one as a listed miss.
+The window deck (`capstan/window.tcl`) runs once without mismatch at every corner of the spec dict, where it places Q for CMP0 at the window centre, and then `mc_runs` times with mismatch at every corner at that Q, sample N with seed `mc_seed + N - 1`. Both DREF inputs of the replicas sit on VOUT, so two sweeps of VOUT (step legs off, then on) give the effective trip point of every comparator and of its two replicas, each where the first inverter behind it crosses half the supply. Comparator and replica share VTB, so their trip points move together with Q and only the offset between them matters, which is why one Q serves all four comparators. The effective window of a comparator is VDREF_L and VDREF_H moved by its offsets to the low and high replica. The bias generator is left out of this deck, and IB_TPM of the bias sizing at that corner (`bias.txt`) feeds VTBN. Until the assist amplifier exists, the regulated VOUT is VAREF, so a window that holds gets the status partial, which is not a pass. The deck's report `build/ldo/window.txt` gives the offsets per corner, the least margin, the DREF pair that would give the largest least margin over this draw, and every margin.
+
+The check writes `build/ldo/invariants.txt`, one line per invariant with its status (pass, fail, not_built or partial), the number of corners and samples it covers, and the worst value with where it was found. An invariant that is not built, or that holds only with a stand-in for a block that is not built, counts as failed. The check exits 1 when a failed invariant has no `capstan:invariants:` row in `signoff/pending`, and prints a listed one as a listed miss.
 
 ### Results
 
@@ -41,7 +43,7 @@ The smallest step at the corners is 10.62 mV (ff_cold), and over the draw 8.50 m
 | Category | Items | Open while |
 |---|---|---|
 | sizing | power, comparators, tpm, db_controller, transient_detector, drivers, output_cap, assist, bias | `capstan/ITEM.tcl` does not define `::capstan::ITEM::size` |
-| invariants | the five above | invariants.txt gives fail or not_built |
+| invariants | the five above | invariants.txt gives fail, not_built or partial |
 | faults | swap_cmp12_invariant, swap_cmp12_ripple, halve_co, open_vo_strap, cut_punit_spacing, corner_search_best | no `[[fault]]` entry in `signoff/*.toml` carries its name (or its patch, where the entry has no name) |
 | droop_estimate | ldo | `capstan/droop.tcl` does not exist, or `build/ldo/droop.txt` (written by `make droop` after `make signoff`) is missing, holds no corner, or shows a corner outside the bounds |
 | views | verilog_a, symbol, datasheet | no file matches `views/*/*.va`, `views/*/*.sym` or `doc/datasheets/*.md` |
