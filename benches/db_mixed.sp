@@ -74,7 +74,9 @@ let tmax = period/10
 stop after 10000
 tran 0.1n $&tstop 0 $&tmax
 
-* T from the VG0 pulse, READY at the hold
+* T from the VG0 pulse, READY at the hold. The clock rises at whole
+* periods, so the edges from T to READY, the hold included, are the
+* difference of the periods in which the two fall.
 meas tran t_on when v(en)=$half_vdd rise=1 td=$&vg_edge
 meas tran ready_on when v(ready)=$half_vdd rise=1 td=$&vg_edge
 let first = floor(t_on/period)
@@ -82,7 +84,8 @@ let hold = floor(ready_on/period)
 let cycles = hold - first
 echo cycles = $&cycles
 
-* codes just before the pulse and at the hold edge, replicas at that edge
+* Codes before the pulse and at the hold edge. The replicas are read just
+* before that edge, because EN falls with T right after it.
 let before = vg_edge - period/2
 let edge = hold*period - 10p
 let code_start = 0

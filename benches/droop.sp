@@ -1,5 +1,5 @@
 * droop: fast loop, load 1 to 9 mA in 100 ps, the assist's pre-step current held by a bench source
-.param varef=0.800 vdref_l=0.7817 vdref_h=0.7893 iload0=1m iload1=9m
+.param varef=0.800 vdref_l=0.7837 vdref_h=0.7891 iload0=1m iload1=9m
 .csparam vdd={vdd}
 .csparam varef={varef}
 .csparam vdref_l={vdref_l}

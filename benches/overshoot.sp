@@ -1,5 +1,5 @@
 * overshoot: fast loop, load 9 to 1 mA in 100 ps, the assist held by a bench source until the edge and off after it
-.param varef=0.800 vdref_l=0.7817 vdref_h=0.7893 iload0=9m iload1=1m
+.param varef=0.800 vdref_l=0.7837 vdref_h=0.7891 iload0=9m iload1=1m
 .csparam vdd={vdd}
 .csparam varef={varef}
 .csparam vdref_l={vdref_l}

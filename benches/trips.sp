@@ -1,7 +1,7 @@
 * trips: quantizer trip points in every code state, fed by the bias generator, Q placed by a DC search
 * iteration counts that bound the run, the same as in every sizing deck
 .options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
-.param varef=0.800 vdref_l=0.7817 vdref_h=0.7893
+.param varef=0.800 vdref_l=0.7837 vdref_h=0.7891
 .csparam vdd={vdd}
 .csparam varef={varef}
 .csparam vdref_l={vdref_l}

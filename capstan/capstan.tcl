@@ -64,6 +64,7 @@ proc size {spec source workers} {
         dict set sizes $key [dict get $comparators $key]
     }
     dict set sizes dbr_switch [dict get $::capstan::comparators::design replica_switches]
+    dict set sizes dbr_buffer [dict get $::capstan::comparators::design replica_buffers]
 
     puts "capstan: range of Q"
     set sizes [dict merge $sizes [dict get $tpm sizes]]

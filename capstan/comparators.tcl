@@ -16,6 +16,7 @@ namespace eval ::capstan::comparators {
         delay_target 2.6e-9
         most_units 8
         replica_switches 8
+        replica_buffers 4
     }
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }

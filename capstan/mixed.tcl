@@ -7,7 +7,8 @@ namespace eval ::capstan::mixed {
     # code, so the trip point starts well above the window and every early
     # read says lower, which is also what the replicas give while they
     # come up with T. The run ends spare_cycles after the controller's
-    # target, and the cycle counts may differ by tolerance of the model's.
+    # target. The mixed count may differ from the model's by the fraction
+    # tolerance of the model's.
     variable design {
         corner tt
         start_offset 300
@@ -57,6 +58,8 @@ proc ::capstan::mixed::bench_lines {values} {
     return $lines
 }
 
+# Both cells carry the comparator leaves from the same writer, and ngspice
+# keeps the first copy with a warning.
 proc ::capstan::mixed::includes {folder} {
     set text ""
     foreach cell {quantizer db_replicas} {

@@ -187,10 +187,12 @@ proc ::capstan::netlist::db_replicas_ports {} {
 # point, which offsets the replica by about 4 mV for one switch at tt, so
 # the switch is made wide. A NAND with EN buffers the output to VIN levels,
 # so that with EN low, when the output floats up to VDREF, the buffer draws
-# no current. Its input device is the driver's first-stage NMOS with its
-# source on VSS and the EN device above it, so its threshold stays close to
-# the driver's. RHi and RLi are high while that DREF lies above the
-# replica's trip point.
+# no current. Its input devices are dbr_buffer copies of the driver's first
+# stage, NMOS source on VSS with the EN device above it, so its threshold
+# stays close to the driver's. The copies average the mismatch of these
+# short devices, which at ff_hot spread the two replicas of a pair by 3.2 mV
+# (one sigma) with one copy and 2.2 mV with four. RHi and RLi are high
+# while that DREF lies above the replica's trip point.
 proc ::capstan::netlist::db_replicas {sizes} {
     set lines {}
     foreach side {H L} {
@@ -208,8 +210,11 @@ proc ::capstan::netlist::db_replicas {sizes} {
             for {set j 0} {$j < [lindex [dict get $sizes cmp_x] $index]} {incr j} {
                 lappend lines "xx${name}_$j D$name VTBN VSS VSS cmp_x"
             }
-            lappend lines "xba$name X$name O$name VIN drv_p" "xbb$name X$name EN VIN drv_p" \
-                "xbc$name X$name EN M$name VSS dbr_sw" "xbd$name M$name O$name VSS drv_n" \
+            for {set j 0} {$j < [dict get $sizes dbr_buffer]} {incr j} {
+                lappend lines "xba${name}_$j X$name O$name VIN drv_p" "xbc${name}_$j X$name EN M$name VSS dbr_sw" \
+                    "xbd${name}_$j M$name O$name VSS drv_n"
+            }
+            lappend lines "xbb$name X$name EN VIN drv_p" \
                 "xbe$name R$side$index X$name VIN drv_p" "xbf$name R$side$index X$name VSS drv_n"
         }
     }

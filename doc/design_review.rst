@@ -3,7 +3,7 @@ Design review
 
 The plan went through three design reviews, the first before design work began and the other two while the fast loop was sized (see "Design review of the plan" in the shared documents). This table keeps each finding with the case that failed, the fix that went into the plan, and the test or run that shows it in this repository. Where the part that would show it is not built yet, the row says so and names the open item in ``signoff/pending`` that keeps it.
 
-Figures quoted here come from ``make`` on ``tests/cases/ldo.tcl`` (schematic netlists) and from ``signoff run signoff/ldo.toml`` (extracted netlists), both run on 2026-12-20 on the 8-core development machine at the commit that last touched this file.
+Figures quoted here come from ``make`` on ``tests/cases/ldo.tcl`` (schematic netlists) and from ``signoff run signoff/ldo.toml`` (extracted netlists), run on 2026-12-20, and for the controller, the replicas and the window on 2026-12-21, on the 8-core development machine.
 
 First review
 ------------
@@ -31,17 +31,17 @@ First review
      - high
      - With the assist off VOUT swings around the toggling trip point asymmetrically, so its mean sits about 15 mV above it. A controller that puts the mean in the window leaves the next trip point within 5 mV of VAREF, and the loop hunts at 9 mA.
      - The DB controller judges the trip point itself, not VOUT. The edge-strobed comparators of the first fix were replaced by static replica pairs after R2-2. The step next to VAREF keeps at least 5 mV on each side.
-     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.87 mV (ss_cold, extracted, with the bias generator setting the pull-down current) against the 15 mV floor of row trip_step. The DB controller and the recovery runs at 5 and 9 mA are not built (``capstan:sizing:db_controller``, ``ldo:spec:recovery``).
+     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.87 mV (ss_cold, extracted, with the bias generator setting the pull-down current) against the 15 mV floor of row trip_step. The controller judges the trip point from the DB replicas (``rtl/db_td.v``, cell ``db_replicas``), and the window invariant of ``capstan check`` holds both margins over 30 samples at every corner (``doc/db_controller.md``). The recovery runs at 5 and 9 mA need the whole LDO (``ldo:spec:recovery``).
    * - DR-4
      - high
      - A unit toggles every 9 to 13 ns after a 1 to 9 mA step. With T defined as a recent VG change, T never falls, and the last VG edge of a good take-over sets it again, so READY chatters.
      - The hold clears T, and the detector ignores VG edges for a blanking time longer than the assist take-over at ss_cold. R2-1 later changed when a VG edge sets T.
-     - Not built. The transient detector and the recovery bench do not exist (``capstan:sizing:transient_detector``, ``ldo:spec:recovery``).
+     - The hold clears T and blanking ignores the gates in ``rtl/db_td.v``. Bench cases first_step and step_in_blanking of ``tests/rtl.test`` end with READY high and nothing restarting after the hold. The blanking count is not sized against the assist's take-over yet (``capstan:sizing:transient_detector``), and the recovery bench that counts VG edges after the last READY rise is not built (``ldo:spec:recovery``).
    * - DR-5
      - high
      - After READY the assist pulls VOUT to 0.800 V, 4 mV above VDREF_H, so a recovery that asks VOUT to stay in the window never passes on a correct design.
      - Recovery ends at the READY rise that is followed by no READY fall and no VG edge after blanking, with VOUT within 16 mV of VAREF at the end of the run (as revised by R3-1). The 9 to 1 mA step has its own overshoot bench.
-     - Not built. The recovery measure and its tests on synthetic waveforms are not written yet (``ldo:spec:recovery``).
+     - ``capstan/recovery.tcl`` and ``tests/recovery.test``: a known recovery of 300.05 ns is measured within 0.1 ns, and a chattering READY gives no value. The recovery bench that will run the measure is not built (``ldo:spec:recovery``).
    * - DR-6
      - high
      - At ss_cold and 0.95 V a single-stage amplifier with an NMOS pair and a PMOS mirror has about 44 mV across its devices and a gain near 1.9. Its output cannot go below about 0.44 V, which costs about 200 mV of VOUT over the load range.
@@ -71,7 +71,7 @@ First review
      - medium
      - A 33 mV shift at about 0.02 mV per LSB takes about 14 decisions, and at four samples per decision that is 84 of the 100 cycles in 1 us.
      - The step of Q doubles while the trip point stays on one side and shrinks when it crosses. The tool sizes the schedule for 50 cycles at the worst corner. R2-3 and R3-3 changed how a decision is made.
-     - Partly built. The Q range table of the trip-point modulator (``build/ldo/tpm.txt``, ``doc/tpm.md``) gives the codes that centre code states 0 to 3 at every corner, from 100 to 918, and LSB effects of 0.006 to 0.187 mV, which the schedule will be sized from. The controller, its cycle count and the recovery bench do not exist (``capstan:sizing:db_controller``).
+     - The size step picks S_START and S_MAX from the Q range table with a cycle model of the controller, and prints the worst count at every corner (``build/ldo/db_controller.txt``, 33 cycles at ff_hot on 2026-12-21). Test rtl-3.1 holds the model against the Verilog testbench's first_step. The recovery bench that would show it at transistor level is not built (``ldo:spec:recovery``).
 
 Second review
 -------------
@@ -89,27 +89,27 @@ Second review
      - high
      - Once READY is high, a later load step never sets T, because T was set only by a VG edge while READY was low and nothing else cleared READY. The clock stays gated, Q keeps the old load's value and a unit toggles for good.
      - Any VG edge outside the blanking time sets T whatever READY is, and T clears READY. The recovery bench starts from a settled state with READY high.
-     - Not built. The case holds for the plan as it was written, and it is kept in ``capstan:sizing:transient_detector``.
+     - Bench case second_step of ``tests/rtl.test``: a second load step after the blanking count sets T and the controller holds again. The recovery bench is not built (``ldo:spec:recovery``).
    * - R2-2
      - high
      - Edge-strobed DB comparators sample a comparator delay after VOUT crosses the trip point. At ff_hot with VOUT falling at 23 mV/ns the sample lands far below the trip point.
      - The trip point is judged statically by a replica pair of the comparator being placed, with sources at VDREF_H and VDREF_L.
-     - Shown on the sized quantizer (schematic, ff_hot, code state 0): CMP0's output crosses half swing 2.79 ns after VOUT crosses its 793 mV trip point, with VOUT at 728.8 mV. The run is below. The replicas are not built (``capstan:sizing:db_controller``).
+     - Shown on the sized quantizer (schematic, ff_hot, code state 0): CMP0's output crosses half swing 2.79 ns after VOUT crosses its 793 mV trip point, with VOUT at 728.8 mV. The run is below. The replica pairs are the cell ``db_replicas``, through drc, lvs and pex in sign-off, and the mixed-signal check of ``doc/db_controller.md`` shows Q held with CMP0's replicas reading inside the window.
    * - R2-3
      - medium
      - A load that one unit matches exactly leaves VOUT resting between two trip points with nothing toggling, so an edge-strobed controller never decides.
      - One decision per read of the static replicas while T is high, so no comparator edge is needed.
-     - Not built (``capstan:sizing:db_controller``).
+     - Bench case matched_load of ``tests/rtl.test``: after the first edges nothing toggles, and the controller still holds with the trip point in the window.
    * - R2-4
      - high
      - Gating the clock at the hold stops a blanking counter on CLK at its first count, so the detector ignores every later VG edge.
      - The clock runs until the blanking count has ended.
-     - Not built (``capstan:sizing:transient_detector``).
+     - Bench cases second_step and step_in_blanking of ``tests/rtl.test``: a step after the count restarts the controller, and one inside it is caught when the count ends.
    * - R2-5
      - medium
      - Offsets of the DB thresholds and the amplifier can close the 6 mV window or put its top above the regulated VOUT.
      - A fifth invariant over 30 mismatch samples: the effective window stays open and its top lies at least 2 mV below the regulated VOUT.
-     - Not built. ``capstan check`` reports the window invariant as not built until the replicas and the amplifier exist (``capstan:invariants:db_window``).
+     - ``capstan check`` runs the window deck at every corner over 30 samples and judges the invariant (``build/ldo/window.txt``). VAREF stands in for the regulated VOUT until the amplifier exists, so the row ``capstan:invariants:db_window`` stays.
 
 Review of the revised controller
 --------------------------------
@@ -127,22 +127,22 @@ Review of the revised controller
      - high
      - At tt 9 mA is almost exactly two units, so VOUT rests 3.3 mV above VDREF_H at the hold and the recovery measure gave no value for a working design.
      - Recovery ends at the READY rise with no later READY fall and no VG edge after blanking, with VOUT within 16 mV of VAREF at the end.
-     - Not built (``ldo:spec:recovery``).
+     - ``tests/recovery.test``: a matched load resting 3 mV above the window and a toggle inside the blanking time both give a value. The recovery bench is not built (``ldo:spec:recovery``).
    * - R3-2
      - high
      - Comparator and replica differ by 2.7 mV (one sigma), so in 9 or 10 of 30 samples the window top sits more than 2 mV high.
      - A two-sided fifth invariant, and a choice among matched leaves, a narrow re-centred window and a learned correction, made from that invariant and the droop row together.
-     - Not built (``capstan:invariants:db_window``).
+     - The narrow re-centred window was chosen (``doc/db_controller.md``), with four copies of the replica buffer's input branch. The two-sided invariant runs in ``capstan check`` over 30 samples at every corner. The row ``capstan:invariants:db_window`` stays for the amplifier's offset.
    * - R3-3
      - medium
      - A replica 1 mV past its threshold takes 11.2 ns to resolve at ss_cold, longer than the 10 ns clock, so the controller holds on a half-settled pair.
      - Near the window the controller decides every second cycle and holds only after two in-window reads at an unchanged Q.
-     - Not built (``capstan:sizing:db_controller``).
+     - Bench case slow_replicas of ``tests/rtl.test``, with replicas that resolve 12 ns after VTB moves.
    * - R3-4
      - low
      - With no VG edge since T was set, the highest-index comparator whose unit is off is CMP3 in almost every code state, so the search first moves Q the wrong way.
      - The lowest-index comparator whose unit is off is placed.
-     - Not built (``capstan:sizing:db_controller``).
+     - Bench cases start_low (0.5 mA, no unit on) and matched_load of ``tests/rtl.test``.
 
 R2-2 was run from the repository root after ``make`` with the kit's ``.spiceinit`` copied into ``build/review``::
 

@@ -63,16 +63,18 @@ proc same {a b} {
 # A row holds its comparator's cmp_p leaves, the enable switches side by
 # side, the cmp_n and cmp_x leaves, and past the right-hand buses the NAND
 # and inverter that buffer O to VIN levels. The buffer is a drv_p row on a
-# drv_n row as in the drivers, in four columns: drv_p (EN) on dbr_sw (EN),
-# drv_n (O) alone, drv_p (O) alone, and the inverter. The two lone leaves
-# sit apart because a drv_p on a drv_n would join X and M at their shared
-# edge, so X crosses the lone drv_n on Metal3.
+# drv_n row as in the drivers, in four columns: drv_p (EN) on the first of
+# the dbr_buffer dbr_sw (EN), the dbr_buffer drv_n (O) alone, the
+# dbr_buffer drv_p (O) alone, and the inverter. The two lone rows sit apart
+# because a drv_p on a drv_n would join X and M at their shared edge, so X
+# crosses the lone drv_n row on Metal3.
 proc db_replicas {sizes build} {
     global p_start switch_gap column_gap
     set p_counts [count $sizes cmp_p 4 1]
     set n_count [count $sizes cmp_n 1 1]
     set x_counts [count $sizes cmp_x 4 0]
     set switches [count $sizes dbr_switch 1 1]
+    set copies [count $sizes dbr_buffer 1 1]
 
     lassign [leaf_size cmp_p] p_width cmp_height
     set n_width [lindex [leaf_size cmp_n] 0]
@@ -122,11 +124,12 @@ proc db_replicas {sizes build} {
     set vss_bus [expr {$east + 1.6}]
     set en_bus [expr {$east + 3.2}]
     set a_left [expr {$en_bus + 2.0}]
-    set a_right [expr {$a_left + max($dp_width, $switch_width)}]
+    set a_end [expr {$a_left + $copies * $switch_width}]
+    set a_right [expr {max($a_left + $dp_width, $a_end)}]
     set d_left [expr {$a_right + $column_gap}]
-    set d_right [expr {$d_left + $dn_width}]
+    set d_right [expr {$d_left + $copies * $dn_width}]
     set b_left [expr {$d_right + $column_gap}]
-    set b_right [expr {$b_left + $dp_width}]
+    set b_right [expr {$b_left + $copies * $dp_width}]
     set c_left [expr {$b_right + $column_gap}]
     set c_right [expr {$c_left + max($dp_width, $dn_width)}]
     set vin_bus [expr {$c_right + 1.0}]
@@ -219,10 +222,12 @@ proc db_replicas {sizes build} {
             bus_tap $vss_bus $r0 $r1
 
             # buffer leaves
-            place drv_p xba$name $a_left [expr {$y + $edge}]
-            place dbr_sw xbc$name $a_left $y
-            place drv_n xbd$name $d_left $y
-            place drv_p xbb$name $b_left [expr {$y + $edge}]
+            place drv_p xbb$name $a_left [expr {$y + $edge}]
+            for {set j 0} {$j < $copies} {incr j} {
+                place dbr_sw xbc${name}_$j [expr {$a_left + $j * $switch_width}] $y
+                place drv_n xbd${name}_$j [expr {$d_left + $j * $dn_width}] $y
+                place drv_p xba${name}_$j [expr {$b_left + $j * $dp_width}] [expr {$y + $edge}]
+            }
             place drv_p xbe$name $c_left [expr {$y + $edge}]
             place drv_n xbf$name $c_left $y
 
@@ -233,15 +238,16 @@ proc db_replicas {sizes build} {
             drop [expr {$a_left - 0.45}] $middle
             rect metal1 [expr {$a_left - 0.6}] $i0 $a_left $i1
 
-            # O down from its line onto both lone leaves
+            # O down from its line onto both lone rows
             rect metal2 [expr {$d_right + 0.25}] [expr {$middle - 0.15}] [expr {$d_right + 0.55}] $l1
             drop [expr {$d_right + 0.4}] $middle
             rect metal1 $d_right $i0 $b_left $i1
 
-            # X from both pull-ups over the lone drv_n, then into the inverter
-            set x0 [expr {$y + $edge}]
+            # X from both pull-up columns over the lone drv_n row, then into
+            # the inverter. Past the drv_p (EN) only the switch drains reach
+            # the right edge of the first column, so its riser starts at theirs.
             set x1 [expr {$o1 + 0.3}]
-            foreach x [list $a_right [expr {$b_left - 0.3}]] {
+            foreach {x x0} [list $a_right $o0 [expr {$b_left - 0.3}] [expr {$y + $edge}]] {
                 rect metal2 $x $x0 [expr {$x + 0.3}] $x1
                 rect via2 [expr {$x + 0.05}] [expr {$x1 - 0.25}] [expr {$x + 0.25}] [expr {$x1 - 0.05}]
             }
@@ -250,8 +256,8 @@ proc db_replicas {sizes build} {
             drop [expr {$b_right + 0.4}] [expr {($o0 + $o1) / 2}]
             rect metal1 [expr {$b_right + 0.25}] $i0 $c_left $i1
 
-            # M from the switch source to the drain of the O pull-down
-            rect metal2 [expr {$a_left + $switch_width}] $s0 $d_left $s1
+            # M from the switch sources to the drains of the O pull-downs
+            rect metal2 $a_end $s0 $d_left $s1
             rect metal2 [expr {$d_left - 0.3}] $s0 $d_left [expr {$y + $n_out1}]
 
             # output
@@ -281,7 +287,7 @@ proc db_replicas {sizes build} {
         pin $name $index metal3 [expr {$x + 0.3}] [expr {$middle - 0.2}] [expr {$x + 0.7}] [expr {$middle + 0.2}]
     }
 
-    puts [format "tile: db_replicas is %.2f um by %.2f um, cmp_p %s" $right $top $p_counts]
+    puts [format "tile: db_replicas is %.2f um by %.2f um, cmp_p %s, buffer %d" $right $top $p_counts $copies]
     write_cell db_replicas $build
 }
 

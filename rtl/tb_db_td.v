@@ -22,10 +22,10 @@ module tb_db_td;
     // model
     localparam real STEP_NS = 0.05;
     localparam real C_OUT = 200e-12;
-    localparam real CENTRE = 0.793;
-    localparam real VDREF_H = 0.796;
-    localparam real VDREF_L = 0.790;
-    localparam real VAREF = 0.800;
+    parameter real VDREF_H = 0.796;
+    parameter real VDREF_L = 0.790;
+    parameter real VAREF = 0.800;
+    localparam real CENTRE = (VDREF_H + VDREF_L) / 2.0;
     localparam real STATE_STEP = 0.010;
     localparam real ASSIST_TAU = 50e-9;
     localparam real ASSIST_LAG = 10e-9;

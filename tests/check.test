@@ -155,7 +155,8 @@ test check-7.1 {mismatch samples differ} -body {
     set table [::capstan::comparators::mismatch_table $spec views/ldo/quantizer.spice tt 2]
     set first [dict get $table tt/1 trip01]
     set second [dict get $table tt/2 trip01]
-    list [dict keys $table] [expr {abs($first - $second) > 1e-5}] [expr {abs([dict get $table tt/1 gate00] - 0.793) <= 4e-3}]
+    set centre [expr {([dict get $spec vdref_l] + [dict get $spec vdref_h]) / 2.0}]
+    list [dict keys $table] [expr {abs($first - $second) > 1e-5}] [expr {abs([dict get $table tt/1 gate00] - $centre) <= 4e-3}]
 } -cleanup {
     file delete -force build/check_draw
 } -result {{tt/1 tt/2} 1 1}

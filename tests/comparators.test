@@ -68,7 +68,7 @@ test comparators-2.3 {port order of the blocks} {
 # at tt with Q held at 500
 test comparators-3.1 {DC sweep and 10 mV/us ramp agree within 1 mV} -body {
     set spec [::capstan::spec::read tests/cases/ldo.tcl]
-    set sizes [::capstan::tpm::sizes_with {power_slices 18 drv_stages {{1 1} {1 3} {4 1} {6 11}} cmp_p {12 15 19 24} cmp_n 4 cmp_x {1 1 1 1}} 8 [::capstan::tpm::weights 5 1]]
+    set sizes [::capstan::tpm::sizes_with {power_slices 18 drv_stages {{1 1} {1 3} {4 1} {6 11}} cmp_p {12 15 19 24} cmp_n 4 cmp_x {1 1 1 1} dbr_switch 8 dbr_buffer 4} 8 [::capstan::tpm::weights 5 1]]
     ::capstan::netlist::write $sizes build/test/ramp/spice tests/cases/ldo.tcl
     set body ".include [file normalize build/test/ramp/spice/quantizer.spice]
 xq vout varef vtb vtbn 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 s0 s1 s2 s3 c0 c1 c2 c3 quantizer

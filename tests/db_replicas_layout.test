@@ -80,9 +80,10 @@ test db_replicas_layout-1.1 {every leaf of the eight replicas is placed} {
     if {$steps > 0} {
         dict set expected cmp_x [expr {2 * $steps}]
     }
-    dict set expected dbr_sw [expr {8 * ([dict get $sizes dbr_switch] + 1)}]
-    dict set expected drv_n 16
-    dict set expected drv_p 24
+    set copies [dict get $sizes dbr_buffer]
+    dict set expected dbr_sw [expr {8 * ([dict get $sizes dbr_switch] + $copies)}]
+    dict set expected drv_n [expr {8 * ($copies + 1)}]
+    dict set expected drv_p [expr {8 * ($copies + 2)}]
     list $status [expr {[uses [file join $base mag db_replicas.mag]] eq [lsort -stride 2 $expected]}]
 } {0 1}
 
@@ -93,6 +94,13 @@ test db_replicas_layout-1.2 {the same leaves as the schematic} {
 test db_replicas_layout-1.3 {ports in the order of the netlist} {
     expr {[ports [file join $base mag db_replicas.mag]] eq [::capstan::netlist::db_replicas_ports]}
 } 1
+
+test db_replicas_layout-1.4 {the same leaves as the schematic with two buffer copies} {
+    set folder [file join $scratch two]
+    set two [dict replace $sizes dbr_buffer 2]
+    lassign [tile_replicas $folder $two] status output
+    list $status [expr {[uses [file join $folder mag db_replicas.mag]] eq [instances $two]}]
+} {0 1}
 
 test db_replicas_layout-2.1 {a missing switch count stops the tiling} {
     set folder [file join $scratch missing]
@@ -117,5 +125,23 @@ test db_replicas_layout-2.4 {a step count that is no integer stops the tiling} {
     lassign [tile_replicas $folder [dict replace $sizes cmp_x {1 1 one 1}]] status output
     list $status [message $output]
 } {1 {{tile: sizes.tcl: cmp_x holds 'one', not an integer of at least 0}}}
+
+test db_replicas_layout-2.5 {a missing buffer count stops the tiling} {
+    set folder [file join $scratch no_buffer]
+    lassign [tile_replicas $folder [dict remove $sizes dbr_buffer]] status output
+    list $status [message $output] [file exists [file join $folder mag db_replicas.mag]]
+} {1 {{tile: sizes.tcl has no dbr_buffer}} 0}
+
+test db_replicas_layout-2.6 {a buffer count of zero stops the tiling} {
+    set folder [file join $scratch no_copies]
+    lassign [tile_replicas $folder [dict replace $sizes dbr_buffer 0]] status output
+    list $status [message $output] [file exists [file join $folder mag db_replicas.mag]]
+} {1 {{tile: sizes.tcl: dbr_buffer holds '0', not an integer of at least 1}} 0}
+
+test db_replicas_layout-2.7 {a buffer count that is no integer stops the tiling} {
+    set folder [file join $scratch half]
+    lassign [tile_replicas $folder [dict replace $sizes dbr_buffer 2.5]] status output
+    list $status [message $output]
+} {1 {{tile: sizes.tcl: dbr_buffer holds '2.5', not an integer of at least 1}}}
 
 cleanupTests

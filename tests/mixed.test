@@ -181,4 +181,22 @@ test mixed-4.3 {the bench's start code gives a count within the tool's target} {
     expr {$count > 5 && $count <= 50}
 } 1
 
+# decks on the netlists of make
+set spec [::capstan::spec::read tests/cases/ldo.tcl]
+set values [dict create varef 0.8 vdref_l [dict get $spec vdref_l] vdref_h [dict get $spec vdref_h] \
+    ib_tpm 4.85e-06 q_start 438 blank 20 period 1e-08 horizon 70]
+
+test mixed-5.1 {the loop deck carries the spec's window, the start code and the controller} {
+    set deck [::capstan::mixed::deck $spec tt build/ldo/spice $values]
+    list [regexp -line "^\\.param varef=0.8 vdref_l=[dict get $spec vdref_l] vdref_h=[dict get $spec vdref_h] .*q_start=438 " $deck] \
+        [regexp -line {^\.model dtd d_cosim .*sim_args=\["db_td.vvp"\]} $deck] \
+        [regexp -all -line {^\.include .*/(quantizer|db_replicas)\.spice$} $deck]
+} {1 1 2}
+
+test mixed-5.2 {the window deck has the same circuit, with Q from sources and no controller} {
+    set deck [::capstan::mixed::window_deck $spec tt build/ldo/spice $values]
+    list [regexp -all -line {^vq\d+ q\d+ 0 0$} $deck] [regexp -line {d_cosim|adc_bridge|dac_bridge|^tran } $deck] \
+        [regexp -line {^xr vin 0 vtb vtbn dref_h dref_l en rh0 } $deck] [regexp -line {^ven en 0 } $deck]
+} {12 0 1 1}
+
 cleanupTests

@@ -12,7 +12,8 @@ set folder build/test/rtl
 set cases {first_step second_step step_in_blanking step_down matched_load start_low slow_replicas reset_warm}
 
 # The bench runs once, with the schedule that the tool picks from the Q
-# range table of make, and every test reads its log. A bench that cannot
+# range table of make, the references of the spec case and the LSB effects
+# and state-0 code at tt, and every test reads its log. A bench that cannot
 # be built or run fails every test.
 proc run_bench {} {
     global folder
@@ -23,6 +24,13 @@ proc run_bench {} {
     set parameters {}
     foreach {name key} {S_START s_start S_MAX s_max BLANK blank} {
         lappend parameters -Ptb_db_td.$name=[dict get $sized $key]
+    }
+    foreach {name key} {VDREF_H vdref_h VDREF_L vdref_l VAREF varef} {
+        lappend parameters -Ptb_db_td.$name=[dict get $spec $key]
+    }
+    set typical [dict get [::capstan::db_controller::read_table build/ldo/tpm.txt] tt]
+    foreach {name key} {LSB_MAX_MV lsb_max_mV LSB_MIN_MV lsb_min_mV Q_CENTRE Q0} {
+        lappend parameters -Ptb_db_td.$name=[dict get $typical $key]
     }
     exec iverilog -g2005 {*}$parameters -o $folder/tb_db_td.vvp rtl/db_td.v rtl/tb_db_td.v 2>@1
     set log [exec timeout 600 vvp -n $folder/tb_db_td.vvp 2>@1]

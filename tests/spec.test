@@ -234,8 +234,8 @@ test spec-3.6 {vdref_h above varef} {
 } {CAPSTAN {spec: vdref_h: 0.8001 must lie below varef (0.800)}}
 
 test spec-3.7 {vdref_l above vdref_h} {
-    read_changed dref_crossed vdref_l 0.7961
-} {CAPSTAN {spec: vdref_l: 0.7961 must lie below vdref_h (0.796)}}
+    read_changed dref_crossed vdref_l 0.7892
+} {CAPSTAN {spec: vdref_l: 0.7892 must lie below vdref_h (0.7891)}}
 
 test spec-3.8 {units 3 and 8} {
     list [lindex [read_changed units_3 units 3] 1] [lindex [read_changed units_8 units 8] 1]
@@ -247,7 +247,7 @@ test spec-4.1 {vdref_h just below varef} {
 } ok
 
 test spec-4.2 {vdref_l just below vdref_h} {
-    read_changed dref_l_inside vdref_l 0.7959
+    read_changed dref_l_inside vdref_l 0.7890
 } ok
 
 test spec-4.3 {six units} {

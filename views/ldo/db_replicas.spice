@@ -44,10 +44,19 @@ xnH0_1 DH0 VTBN VSS cmp_n
 xnH0_2 DH0 VTBN VSS cmp_n
 xnH0_3 DH0 VTBN VSS cmp_n
 xxH0_0 DH0 VTBN VSS VSS cmp_x
-xbaH0 XH0 OH0 VIN drv_p
+xbaH0_0 XH0 OH0 VIN drv_p
+xbcH0_0 XH0 EN MH0 VSS dbr_sw
+xbdH0_0 MH0 OH0 VSS drv_n
+xbaH0_1 XH0 OH0 VIN drv_p
+xbcH0_1 XH0 EN MH0 VSS dbr_sw
+xbdH0_1 MH0 OH0 VSS drv_n
+xbaH0_2 XH0 OH0 VIN drv_p
+xbcH0_2 XH0 EN MH0 VSS dbr_sw
+xbdH0_2 MH0 OH0 VSS drv_n
+xbaH0_3 XH0 OH0 VIN drv_p
+xbcH0_3 XH0 EN MH0 VSS dbr_sw
+xbdH0_3 MH0 OH0 VSS drv_n
 xbbH0 XH0 EN VIN drv_p
-xbcH0 XH0 EN MH0 VSS dbr_sw
-xbdH0 MH0 OH0 VSS drv_n
 xbeH0 RH0 XH0 VIN drv_p
 xbfH0 RH0 XH0 VSS drv_n
 xpH1_0 VDREF_H VTB OH1 cmp_p
@@ -77,10 +86,19 @@ xnH1_1 DH1 VTBN VSS cmp_n
 xnH1_2 DH1 VTBN VSS cmp_n
 xnH1_3 DH1 VTBN VSS cmp_n
 xxH1_0 DH1 VTBN VSS VSS cmp_x
-xbaH1 XH1 OH1 VIN drv_p
+xbaH1_0 XH1 OH1 VIN drv_p
+xbcH1_0 XH1 EN MH1 VSS dbr_sw
+xbdH1_0 MH1 OH1 VSS drv_n
+xbaH1_1 XH1 OH1 VIN drv_p
+xbcH1_1 XH1 EN MH1 VSS dbr_sw
+xbdH1_1 MH1 OH1 VSS drv_n
+xbaH1_2 XH1 OH1 VIN drv_p
+xbcH1_2 XH1 EN MH1 VSS dbr_sw
+xbdH1_2 MH1 OH1 VSS drv_n
+xbaH1_3 XH1 OH1 VIN drv_p
+xbcH1_3 XH1 EN MH1 VSS dbr_sw
+xbdH1_3 MH1 OH1 VSS drv_n
 xbbH1 XH1 EN VIN drv_p
-xbcH1 XH1 EN MH1 VSS dbr_sw
-xbdH1 MH1 OH1 VSS drv_n
 xbeH1 RH1 XH1 VIN drv_p
 xbfH1 RH1 XH1 VSS drv_n
 xpH2_0 VDREF_H VTB OH2 cmp_p
@@ -113,10 +131,19 @@ xnH2_1 DH2 VTBN VSS cmp_n
 xnH2_2 DH2 VTBN VSS cmp_n
 xnH2_3 DH2 VTBN VSS cmp_n
 xxH2_0 DH2 VTBN VSS VSS cmp_x
-xbaH2 XH2 OH2 VIN drv_p
+xbaH2_0 XH2 OH2 VIN drv_p
+xbcH2_0 XH2 EN MH2 VSS dbr_sw
+xbdH2_0 MH2 OH2 VSS drv_n
+xbaH2_1 XH2 OH2 VIN drv_p
+xbcH2_1 XH2 EN MH2 VSS dbr_sw
+xbdH2_1 MH2 OH2 VSS drv_n
+xbaH2_2 XH2 OH2 VIN drv_p
+xbcH2_2 XH2 EN MH2 VSS dbr_sw
+xbdH2_2 MH2 OH2 VSS drv_n
+xbaH2_3 XH2 OH2 VIN drv_p
+xbcH2_3 XH2 EN MH2 VSS dbr_sw
+xbdH2_3 MH2 OH2 VSS drv_n
 xbbH2 XH2 EN VIN drv_p
-xbcH2 XH2 EN MH2 VSS dbr_sw
-xbdH2 MH2 OH2 VSS drv_n
 xbeH2 RH2 XH2 VIN drv_p
 xbfH2 RH2 XH2 VSS drv_n
 xpH3_0 VDREF_H VTB OH3 cmp_p
@@ -152,10 +179,19 @@ xnH3_1 DH3 VTBN VSS cmp_n
 xnH3_2 DH3 VTBN VSS cmp_n
 xnH3_3 DH3 VTBN VSS cmp_n
 xxH3_0 DH3 VTBN VSS VSS cmp_x
-xbaH3 XH3 OH3 VIN drv_p
+xbaH3_0 XH3 OH3 VIN drv_p
+xbcH3_0 XH3 EN MH3 VSS dbr_sw
+xbdH3_0 MH3 OH3 VSS drv_n
+xbaH3_1 XH3 OH3 VIN drv_p
+xbcH3_1 XH3 EN MH3 VSS dbr_sw
+xbdH3_1 MH3 OH3 VSS drv_n
+xbaH3_2 XH3 OH3 VIN drv_p
+xbcH3_2 XH3 EN MH3 VSS dbr_sw
+xbdH3_2 MH3 OH3 VSS drv_n
+xbaH3_3 XH3 OH3 VIN drv_p
+xbcH3_3 XH3 EN MH3 VSS dbr_sw
+xbdH3_3 MH3 OH3 VSS drv_n
 xbbH3 XH3 EN VIN drv_p
-xbcH3 XH3 EN MH3 VSS dbr_sw
-xbdH3 MH3 OH3 VSS drv_n
 xbeH3 RH3 XH3 VIN drv_p
 xbfH3 RH3 XH3 VSS drv_n
 xpL0_0 VDREF_L VTB OL0 cmp_p
@@ -183,10 +219,19 @@ xnL0_1 DL0 VTBN VSS cmp_n
 xnL0_2 DL0 VTBN VSS cmp_n
 xnL0_3 DL0 VTBN VSS cmp_n
 xxL0_0 DL0 VTBN VSS VSS cmp_x
-xbaL0 XL0 OL0 VIN drv_p
+xbaL0_0 XL0 OL0 VIN drv_p
+xbcL0_0 XL0 EN ML0 VSS dbr_sw
+xbdL0_0 ML0 OL0 VSS drv_n
+xbaL0_1 XL0 OL0 VIN drv_p
+xbcL0_1 XL0 EN ML0 VSS dbr_sw
+xbdL0_1 ML0 OL0 VSS drv_n
+xbaL0_2 XL0 OL0 VIN drv_p
+xbcL0_2 XL0 EN ML0 VSS dbr_sw
+xbdL0_2 ML0 OL0 VSS drv_n
+xbaL0_3 XL0 OL0 VIN drv_p
+xbcL0_3 XL0 EN ML0 VSS dbr_sw
+xbdL0_3 ML0 OL0 VSS drv_n
 xbbL0 XL0 EN VIN drv_p
-xbcL0 XL0 EN ML0 VSS dbr_sw
-xbdL0 ML0 OL0 VSS drv_n
 xbeL0 RL0 XL0 VIN drv_p
 xbfL0 RL0 XL0 VSS drv_n
 xpL1_0 VDREF_L VTB OL1 cmp_p
@@ -216,10 +261,19 @@ xnL1_1 DL1 VTBN VSS cmp_n
 xnL1_2 DL1 VTBN VSS cmp_n
 xnL1_3 DL1 VTBN VSS cmp_n
 xxL1_0 DL1 VTBN VSS VSS cmp_x
-xbaL1 XL1 OL1 VIN drv_p
+xbaL1_0 XL1 OL1 VIN drv_p
+xbcL1_0 XL1 EN ML1 VSS dbr_sw
+xbdL1_0 ML1 OL1 VSS drv_n
+xbaL1_1 XL1 OL1 VIN drv_p
+xbcL1_1 XL1 EN ML1 VSS dbr_sw
+xbdL1_1 ML1 OL1 VSS drv_n
+xbaL1_2 XL1 OL1 VIN drv_p
+xbcL1_2 XL1 EN ML1 VSS dbr_sw
+xbdL1_2 ML1 OL1 VSS drv_n
+xbaL1_3 XL1 OL1 VIN drv_p
+xbcL1_3 XL1 EN ML1 VSS dbr_sw
+xbdL1_3 ML1 OL1 VSS drv_n
 xbbL1 XL1 EN VIN drv_p
-xbcL1 XL1 EN ML1 VSS dbr_sw
-xbdL1 ML1 OL1 VSS drv_n
 xbeL1 RL1 XL1 VIN drv_p
 xbfL1 RL1 XL1 VSS drv_n
 xpL2_0 VDREF_L VTB OL2 cmp_p
@@ -252,10 +306,19 @@ xnL2_1 DL2 VTBN VSS cmp_n
 xnL2_2 DL2 VTBN VSS cmp_n
 xnL2_3 DL2 VTBN VSS cmp_n
 xxL2_0 DL2 VTBN VSS VSS cmp_x
-xbaL2 XL2 OL2 VIN drv_p
+xbaL2_0 XL2 OL2 VIN drv_p
+xbcL2_0 XL2 EN ML2 VSS dbr_sw
+xbdL2_0 ML2 OL2 VSS drv_n
+xbaL2_1 XL2 OL2 VIN drv_p
+xbcL2_1 XL2 EN ML2 VSS dbr_sw
+xbdL2_1 ML2 OL2 VSS drv_n
+xbaL2_2 XL2 OL2 VIN drv_p
+xbcL2_2 XL2 EN ML2 VSS dbr_sw
+xbdL2_2 ML2 OL2 VSS drv_n
+xbaL2_3 XL2 OL2 VIN drv_p
+xbcL2_3 XL2 EN ML2 VSS dbr_sw
+xbdL2_3 ML2 OL2 VSS drv_n
 xbbL2 XL2 EN VIN drv_p
-xbcL2 XL2 EN ML2 VSS dbr_sw
-xbdL2 ML2 OL2 VSS drv_n
 xbeL2 RL2 XL2 VIN drv_p
 xbfL2 RL2 XL2 VSS drv_n
 xpL3_0 VDREF_L VTB OL3 cmp_p
@@ -291,10 +354,19 @@ xnL3_1 DL3 VTBN VSS cmp_n
 xnL3_2 DL3 VTBN VSS cmp_n
 xnL3_3 DL3 VTBN VSS cmp_n
 xxL3_0 DL3 VTBN VSS VSS cmp_x
-xbaL3 XL3 OL3 VIN drv_p
+xbaL3_0 XL3 OL3 VIN drv_p
+xbcL3_0 XL3 EN ML3 VSS dbr_sw
+xbdL3_0 ML3 OL3 VSS drv_n
+xbaL3_1 XL3 OL3 VIN drv_p
+xbcL3_1 XL3 EN ML3 VSS dbr_sw
+xbdL3_1 ML3 OL3 VSS drv_n
+xbaL3_2 XL3 OL3 VIN drv_p
+xbcL3_2 XL3 EN ML3 VSS dbr_sw
+xbdL3_2 ML3 OL3 VSS drv_n
+xbaL3_3 XL3 OL3 VIN drv_p
+xbcL3_3 XL3 EN ML3 VSS dbr_sw
+xbdL3_3 ML3 OL3 VSS drv_n
 xbbL3 XL3 EN VIN drv_p
-xbcL3 XL3 EN ML3 VSS dbr_sw
-xbdL3 ML3 OL3 VSS drv_n
 xbeL3 RL3 XL3 VIN drv_p
 xbfL3 RL3 XL3 VSS drv_n
 .ends db_replicas

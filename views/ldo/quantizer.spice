@@ -108,6 +108,7 @@ xr_3 VAREF VTB VTB cmp_p
 xr_4 VAREF VTB VTB cmp_p
 xr_5 VAREF VTB VTB cmp_p
 xr_6 VAREF VTB VTB cmp_p
+xr_7 VAREF VTB VTB cmp_p
 xrn_0 VTB VTBN VSS cmp_n
 xrn_1 VTB VTBN VSS cmp_n
 xrn_2 VTB VTBN VSS cmp_n
