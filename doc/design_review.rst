@@ -31,7 +31,7 @@ First review
      - high
      - With the assist off VOUT swings around the toggling trip point asymmetrically, so its mean sits about 15 mV above it. A controller that puts the mean in the window leaves the next trip point within 5 mV of VAREF, and the loop hunts at 9 mA.
      - The DB controller judges the trip point itself, not VOUT. The edge-strobed comparators of the first fix were replaced by static replica pairs after R2-2. The step next to VAREF keeps at least 5 mV on each side.
-     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.87 mV (ss_cold, extracted, with the bias generator setting the pull-down current) against the 15 mV floor of row trip_step. The controller judges the trip point from the DB replicas (``rtl/db_td.v``, cell ``db_replicas``), and the window invariant of ``capstan check`` holds both margins over 30 samples at every corner (``doc/db_controller.md``). The recovery runs at 5 and 9 mA need the whole LDO (``ldo:spec:recovery``).
+     - Partly built. The step next to VAREF is sized at every corner, and sign-off measured at least 21.87 mV (ss_cold, extracted, with the bias generator setting the pull-down current) against the 15 mV floor of row trip_step. The controller judges the trip point from the DB replicas (``rtl/db_td.v``, cell ``db_replicas``), and the window invariant of ``capstan check`` judges both margins over 30 samples at every corner. 1,239 of 1,240 comparator samples hold them, and the worst misses by 0.62 mV (``doc/db_controller.md``, ``capstan:invariants:db_window``). The recovery runs at 5 and 9 mA need the whole LDO (``ldo:spec:recovery``).
    * - DR-4
      - high
      - A unit toggles every 9 to 13 ns after a 1 to 9 mA step. With T defined as a recent VG change, T never falls, and the last VG edge of a good take-over sets it again, so READY chatters.
@@ -51,7 +51,7 @@ First review
      - high
      - A free-running controller of 24 flops draws about 44 uA at ff_hot and the DB comparators two more copies of I_REF, so the total passes 213 uA and efficiency at 9 mA falls below 98 %.
      - The clock is gated while READY is high, the DB replicas are biased only while T is high, and the budget was redrawn to 166 uA.
-     - Partly built. The four comparators draw 20.34 to 28.20 uA from VOUT at ff_hot with the bias generator's 6.30 uA pull-down current there (trips bench, schematic, ``build/ldo/trips.txt``) against their 36 uA share. The bias generator alone draws 44.67 uA from VIN at ff_hot (``build/ldo/bias.txt``) against its 20 uA share, because its two outputs of 4 uA at tt and its core follow the PTAT reference current. The steady bench at 9 mA, which prints the whole VIN current, is not built (``ldo:spec:efficiency``, whose reason carries the bias figure).
+     - Partly built. The clock gate is in ``rtl/db_td.v``, and the replicas of ``db_replicas`` carry no current while EN (T) is low, because switches open their pull-down path and a NAND with EN buffers their outputs. The four comparators draw 20.34 to 28.20 uA from VOUT at ff_hot with the bias generator's 6.30 uA pull-down current there (trips bench, schematic, ``build/ldo/trips.txt``) against their 36 uA share. The bias generator alone draws 44.67 uA from VIN at ff_hot (``build/ldo/bias.txt``) against its 20 uA share, because its two outputs of 4 uA at tt and its core follow the PTAT reference current. The steady bench at 9 mA, which prints the whole VIN current, is not built (``ldo:spec:efficiency``, whose reason carries the bias figure).
    * - DR-8
      - medium
      - Because the units are identical and the controller searches Q again, a swap of CMP1 and CMP2 may leave no ripple. Halving C_O raises the droop past 150 mV only with a loop delay above about 1.35 ns, and halving only the netlist changes nothing after extraction.
@@ -132,7 +132,7 @@ Review of the revised controller
      - high
      - Comparator and replica differ by 2.7 mV (one sigma), so in 9 or 10 of 30 samples the window top sits more than 2 mV high.
      - A two-sided fifth invariant, and a choice among matched leaves, a narrow re-centred window and a learned correction, made from that invariant and the droop row together.
-     - The narrow re-centred window was chosen (``doc/db_controller.md``), with four copies of the replica buffer's input branch. The two-sided invariant runs in ``capstan check`` over 30 samples at every corner. The row ``capstan:invariants:db_window`` stays for the amplifier's offset.
+     - The narrow re-centred window was chosen (``doc/db_controller.md``), with four copies of the replica buffer's input branch. The two-sided invariant runs in ``capstan check`` over 30 samples at every corner, and one of 1,240 comparator samples misses it by 0.62 mV (ff_hot, the two replicas of CMP0 close the window). The row ``capstan:invariants:db_window`` stays for that sample and for the amplifier's offset.
    * - R3-3
      - medium
      - A replica 1 mV past its threshold takes 11.2 ns to resolve at ss_cold, longer than the 10 ns clock, so the controller holds on a half-settled pair.

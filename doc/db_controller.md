@@ -91,7 +91,7 @@ The replicas mirror the comparators' current from VTBN, so the bias generator's 
 
 A comparator and its replica differ by the mismatch of both, and the window is only a few mV wide and below VAREF, so the offsets decide whether the window works. `capstan check` measures them with the window deck at every corner of the spec dict over 30 mismatch samples (`doc/checks.md`) and judges the fifth invariant: for every comparator the effective window must be open, its top must lie at least 2 mV below the regulated VOUT, and its bottom plus the wide step at least 5 mV above it. Until the assist amplifier exists the regulated VOUT is VAREF.
 
-We measured the offsets first with the plan's window, 790 to 796 mV. From `capstan check` on 2026-12-21, one copy in the NAND:
+We measured the offsets first with the plan's window, 790 to 796 mV, with the window deck run from a script at every corner over the draw, on the sizing of 2026-12-21 and with one copy in the NAND:
 
 | Corner | Comparator less replica, mean (mV) | One sigma (mV) | Least, most (mV) |
 |---|---|---|---|
@@ -99,15 +99,40 @@ We measured the offsets first with the plan's window, 790 to 796 mV. From `capst
 | ss_cold | 3.00 | 2.18 | -3.85, 8.98 |
 | ff_hot | -0.18 | 2.81 | -8.67, 7.04 |
 
-The other corners lie between these. With that window 441 of the 1,240 comparator samples failed, with a least margin of -6.98 mV, mostly at the top, because the offsets are 2 to 3 mV (one sigma) and the top margin of the plan's window is only 2 mV.
+The other corners lie between these. The 310 runs (30 samples and the nominal run at each of ten corners) give 1,240 comparator samples. With the plan's window 441 of them failed, with a least margin of -6.98 mV, mostly at the top, because the offsets are 2 to 3 mV (one sigma) and the top margin of the plan's window is only 2 mV.
 
 Of the plan's three ways we chose the narrow re-centred window. Matched leaves were ruled out by the droop, which already misses its row at ss_cold. The reviewer's table shows that 0.67 mV needs about 11 times the gate area and a second nanosecond of comparator delay, which is about 44 mV of droop. A learned correction acts on toggles, which only show when a margin is already below zero, so it cannot give the 2 mV and 5 mV that the invariant asks for, and it cannot open a window that the two replicas have closed.
 
 For a window of width w, the top margin falls and the bottom margin rises one for one with VDREF_H, and the opening is w less the largest spread of the two replicas. The best pair therefore makes all three margins equal, and the window report prints it for each draw. The window of the spec case, VDREF_L = 783.7 mV and VDREF_H = 789.1 mV, is that pair for an exploratory run of the draw with four copies in the NAND. The run of `capstan check` that judges the invariant repeats the draw of the sense devices and pull-downs of that run, so its margin is not an independent estimate.
 
-RESULTS_WINDOW
+From `make` on 2026-12-21 with this window (`build/ldo/window.txt`):
 
-The window's centre is 6.6 mV lower than the plan's 793 mV, so each trip point is crossed about 0.15 ns later in a load step, which adds about 6.6 mV of droop at the slew of the droop bench. DROOP_COST
+| Corner | Comparator less replica, mean (mV) | One sigma (mV) | Least, most (mV) |
+|---|---|---|---|
+| tt | 1.16 | 2.32 | -5.38, 6.90 |
+| ss_cold | 2.95 | 2.35 | -3.47, 8.86 |
+| ff_hot | -0.18 | 2.83 | -6.87, 6.33 |
+| ss_hot | 1.81 | 2.24 | -4.34, 7.25 |
+| ff_cold | 0.49 | 2.42 | -6.08, 6.68 |
+| ff_hot_low | 0.45 | 2.34 | -5.61, 6.07 |
+| sf | 2.28 | 2.33 | -3.97, 8.16 |
+| fs | 0.43 | 2.34 | -6.15, 6.23 |
+| ss_passive | 2.23 | 2.32 | -4.20, 7.88 |
+| ff_passive | 0.44 | 2.32 | -5.97, 6.29 |
+
+1,239 of the 1,240 comparator samples hold all three margins. The least margin is -0.62 mV at ff_hot, sample 17, where the two replicas of CMP0 sit 6.0 mV apart and close the 5.4 mV window. The best pair for this draw would have been 782.6 to 788.9 mV with a least margin of +0.26 mV. So the window is closed to within a fraction of a millivolt, but not with margin, and the invariant stays a listed miss for that sample and for the amplifier's offset, which it does not include yet. The mean offsets move with the corner by about 3 mV (ss_cold against ff_hot), which is the switch's drop at ss_cold. A replica with its own current source, which needs no switch in its path, would remove that part.
+
+The sweep reads trip points in 1 mV steps. A bisection with single operating points at tt found CMP0 and its high replica within 0.02 and 0.13 mV of the sweep (test window-5.1).
+
+The window's centre is 6.6 mV lower than the plan's 793 mV, so every trip point sits 6.6 mV lower and is crossed later in a load step. The droop bench on the extracted fast loop (`signoff run signoff/ldo.toml`, 2026-12-21) gives:
+
+| Corner | Droop, plan's window (mV) | Droop, this window (mV) | Response, this window (ns) |
+|---|---|---|---|
+| tt | 111.4 | 119.6 | 3.31 |
+| ss_cold | 181.5 | 190.5 | 4.48 |
+| ff_hot | 66.8 | 74.3 | 2.11 |
+
+So the window costs 7.5 to 9.0 mV of droop, a little more than its shift because the later crossing also comes at a lower VOUT. The droop row was already missed at ss_cold and is missed by 40.5 mV now.
 
 ## Recovery measure
 
@@ -119,4 +144,18 @@ It prints `recovery_ns = X` and exits 0, or prints `recovery: no value: REASON` 
 
 ## Mixed-signal check
 
-MIXED
+`make mixed` (`capstan/mixed.tcl`, `benches/db_mixed.sp`) runs the DB loop at tt with the quantizer, which holds the TPM, and `db_replicas` at transistor level (schematic netlists), and `db_td` through ngspice's d_cosim with the tool's schedule. VOUT sits on a source at VAREF and VTBN gets IB_TPM of the bias sizing. A q_load warm start puts Q 300 codes above the state-0 code with READY high, and a short pulse on VG0 sets T. A second ngspice process, without the controller, finds the codes at which CMP0's replicas read inside the window by operating points, and the tool's cycle model gives the count from the start code into those codes. `tests/mixed.test` reads the report `build/ldo/mixed.txt`.
+
+From `make mixed` on 2026-12-21:
+
+| Figure | Value |
+|---|---|
+| start code, window codes | 386, 79 to 107 |
+| held code | 0 |
+| replicas at the hold | RH0 high, RL0 high, so the trip point lies below the window |
+| cycles from T to READY | 35 (cycle model 36) |
+| ngspice analysis time | 84.9 s |
+
+The loop does not hold inside the window, and test mixed-1.2 is a listed miss. A transient of the same circuit without the controller shows why. After Q steps from 386 to 93, VTB settles with a time constant of about 95 ns (282.4 mV at 20 ns, 266.3 mV at 120 ns, 257.8 mV at the end), and RH0 rises 249 ns after the step. The step schedule assumes that a replica reads a new Q within 12 ns. VTB carries the gates of every leg of the TPM whether its switch is on or not, and the 31 fine legs of L = 80 um hold about 1,240 um2 of that gate against about 230 um2 for everything else. Switching the replicas on also pulls VTB down by 7 mV within 2 ns and by about 12 mV after 30 ns, through the gate-drain capacitance of their sense devices. The controller therefore steps on stale reads, runs Q down to 0, and then takes two reads inside the window at Q = 0 while VTB is still sliding.
+
+The cycle counts agree with the model (35 against 36), but that only says that the Verilog runs as modelled. The fix belongs to the TPM and the schedule together: VTB must settle within a decision, for example with a buffer or a faster replica, or the schedule must wait for it, which the recovery row of 1 us may not allow.

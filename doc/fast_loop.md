@@ -197,7 +197,7 @@ From `signoff run signoff/ldo.toml` on 2026-12-21 (droop) and `signoff sim signo
 
 The overshoot bench prints the code state that the 9 mA load needs and the number of units that the warm start actually held on (held_units, from the assist current). At tt and ss_cold the warm start did not bring up the code state. The comparators that must turn on sit only 3 to 10 mV above VAREF, and in 3 ns at 4 mV below VAREF they did not switch, so the assist source carried the load instead. The overshoot figures at those two corners therefore start from the wrong state, and only the one at ff_hot is the measurement meant. The overshoot row is a stretch row and gates nothing.
 
-The droop row (at most 150 mV) holds at tt and ff_hot and is missed at ss_cold by 31.5 mV, so ldo:spec:droop stays listed with that figure. The aim of 135 mV is missed by 46.5 mV. In a schematic run of the same bench on 2026-12-21 with an ideal 180 pF, the droop at ss_cold was 139 mV, so extraction costs about 43 mV there. To see where the time goes, probes of C0, the driver's nets and VG0 were added by hand to the sign-off deck at ss_cold of an earlier version of the bench (a 2 ns warm start, 184.3 mV), and the deck was run once on 2026-12-21. VOUT crossed CMP0's effective trip point 0.12 ns after the edge, and then:
+The droop row (at most 150 mV) holds at tt and ff_hot and is missed at ss_cold by 31.5 mV, so ldo:spec:droop stays listed. Since then the DREF window has moved 6.6 mV down to close it over mismatch (`doc/db_controller.md`), and a later sign-off run of the same day gives 119.6, 190.5 and 74.3 mV at tt, ss_cold and ff_hot. The aim of 135 mV is missed by 46.5 mV. In a schematic run of the same bench on 2026-12-21 with an ideal 180 pF, the droop at ss_cold was 139 mV, so extraction costs about 43 mV there. To see where the time goes, probes of C0, the driver's nets and VG0 were added to a copy of the sign-off deck at ss_cold of an earlier version of the bench (a 2 ns warm start, 184.3 mV), and the deck was run once on 2026-12-21. VOUT crossed CMP0's effective trip point 0.12 ns after the edge, and then:
 
 | Stage | Time (ns) |
 |---|---|

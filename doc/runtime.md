@@ -64,3 +64,16 @@ These are ngspice's defaults. We write them out so that no `.spiceinit` can chan
 In a transient, a time point that fails itl4 cuts the step by 8, and ngspice gives up with "Timestep too small" once the step falls below 1e-11 of tmax. The runner fails the run on that line (test `ngspice-2.7` with `tests/cases/deck_no_converge.sp`). ngspice 45 ignores itl5 and warns that it is unsupported, and it has no option that bounds the number of time points. The startup bench therefore sets `stop after 10000` in its control block, which is ten times the 1000 points that its 5 ns tmax gives over 5 us. The droop and overshoot benches set `stop after 6000`, against about 600 points at tt and up to 1300 at ss_cold, and the transient decks of the driver and comparator-speed sizing set 5000, 10000 and 30000, about ten times what a run takes. When the count is reached, ngspice interrupts the analysis and carries on with a partial plot, so the runner fails any run whose log shows the interruption (test `ngspice-2.14`). Operating points and DC sweeps have a fixed number of points and need no such count.
 
 One thing is left unbounded. A loop in a `.control` block runs no analysis, so no ngspice count stops it, and the runner has no timer. For this reason the benches and the sizing decks loop only with `foreach` over fixed lists.
+
+## The DB controller, replicas and window
+
+Measured on 2026-12-21 on the 8-core machine, with the window of the spec case at 783.7 to 789.1 mV.
+
+| Command | Wall | CPU |
+|---|---|---|
+| `make check` (trips bench over 30 samples at tt, window deck over 30 samples and the nominal run at 10 corners) | 5 min 30 s | 39 min 56 s |
+| `make mixed` (DB loop at tt through d_cosim, and the window search) | | 84.9 s of ngspice analysis in the loop deck |
+| `tclsh tests/all.tcl -file rtl.test` (Icarus testbench, eight cases) | 2 s | |
+| drc, lvs and pex of `db_replicas` alone (a scratch configuration with its leaves) | 12.7 s | |
+
+The window deck takes about 4.5 s of one core per run and runs 310 times, so it adds about 24 core-minutes to `make check`. That puts `make` well past the plan's 30 core-minutes for make. Each run holds about 400 devices with mismatch and sweeps VOUT over two spans of 107 and 125 points. The deck leaves out the bias generator, whose operating point took 27 s in a first version, and the samples take Q from the nominal run of their corner instead of searching it, which halved a run. The sweep step cannot grow past 1 mV without losing the 0.25 mV that test window-5.1 holds.
