@@ -134,11 +134,10 @@ proc ::capstan::mixed::compile {folder sized} {
     }
 }
 
-# Figures of the mixed run, checked
-proc ::capstan::mixed::figures {values} {
-    variable figures
+# Whole numbers of a log under names
+proc ::capstan::mixed::whole {values names} {
     set result {}
-    foreach name $figures {
+    foreach name $names {
         if {![dict exists $values $name]} {
             fail "no $name in the log"
         }
@@ -148,6 +147,13 @@ proc ::capstan::mixed::figures {values} {
         }
         dict set result $name [expr {int(round($value))}]
     }
+    return $result
+}
+
+# Figures of the mixed run, checked
+proc ::capstan::mixed::figures {values} {
+    variable figures
+    set result [whole $values $figures]
     foreach name {q_start q_held} {
         if {![is_code [dict get $result $name]]} {
             fail "$name [dict get $result $name] is not a code"
@@ -167,17 +173,7 @@ proc ::capstan::mixed::figures {values} {
 # Codes where CMP0's replicas read in-window, checked
 proc ::capstan::mixed::window_codes {values} {
     variable window_figures
-    set result {}
-    foreach name $window_figures {
-        if {![dict exists $values $name]} {
-            fail "no $name in the log"
-        }
-        set value [dict get $values $name]
-        if {![::capstan::ngspice::is_number $value] || $value != round($value)} {
-            fail "$name \"$value\" is not a whole number"
-        }
-        dict set result $name [expr {int(round($value))}]
-    }
+    set result [whole $values $window_figures]
     lassign [dict values $result] low high
     if {$high < 0 || $low > 4095 || $low > $high} {
         fail "CMP0's replicas read in-window at no code (q_low $low, q_high $high)"

@@ -1,5 +1,44 @@
 # Drawing and writing procs shared by the tiling scripts
 
+# Tracks of the comparator leaves, in um from the leaf's bottom edge
+set tracks {bias {0.15 0.45} step {0.75 1.05} code {1.80 2.10} supply {2.85 3.35}}
+
+# Bottom and top of a track in the row at y
+proc span {name y {tracks tracks}} {
+    lassign [dict get [set ::$tracks] $name] bottom top
+    list [expr {$y + $bottom}] [expr {$y + $top}]
+}
+
+# Metal1 track up to a 1 um Metal3 bus at x
+proc bus_tap {x y0 y1} {
+    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
+    rect via1 [expr {$x + 0.10}] [expr {$y0 + 0.05}] [expr {$x + 0.40}] [expr {$y1 - 0.05}]
+    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
+}
+
+# Metal2 track onto a 1 um Metal3 bus at x
+proc bus_via {x y0 y1} {
+    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
+    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
+}
+
+# Counts of sizes.tcl, checked before anything is drawn
+proc count {sizes key length minimum} {
+    if {![dict exists $sizes $key]} {
+        error "sizes.tcl has no $key"
+    }
+    set value [dict get $sizes $key]
+    if {[llength $value] != $length} {
+        error "sizes.tcl: $key needs $length counts, not '$value'"
+    }
+    foreach number $value {
+        if {![string is integer -strict $number] || $number < $minimum} {
+            error "sizes.tcl: $key holds '$number', not an integer of at least $minimum"
+        }
+    }
+    return $value
+}
+
 proc um {value} {
     format %.3fum $value
 }
@@ -180,4 +219,10 @@ proc cell_box {cell} {
     set box [box values]
     select clear
     return $box
+}
+
+# Bottom and top of a pin of a leaf
+proc band {mag name} {
+    lassign [pin_shape $mag $name] layer x0 y0 x1 y1
+    list $y0 $y1
 }

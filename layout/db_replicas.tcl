@@ -2,57 +2,15 @@
 
 source layout/common.tcl
 
-# tracks of the comparator leaves, as in the quantizer rows, in um from the leaf's bottom edge
-set tracks {bias {0.15 0.45} step {0.75 1.05} code {1.80 2.10} supply {2.85 3.35}}
-
 # um: first sense leaf past the left-hand buses, gaps either side of the
 # enable switches, gap between buffer columns
 set p_start 3.4
 set switch_gap {0.8 1.0}
 set column_gap 1.2
 
-proc span {name y} {
-    lassign [dict get $::tracks $name] bottom top
-    list [expr {$y + $bottom}] [expr {$y + $top}]
-}
-
-# Metal1 track up to a 1 um Metal3 bus at x
-proc bus_tap {x y0 y1} {
-    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
-    rect via1 [expr {$x + 0.10}] [expr {$y0 + 0.05}] [expr {$x + 0.40}] [expr {$y1 - 0.05}]
-    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
-}
-
-# Metal2 track onto a 1 um Metal3 bus at x
-proc bus_via {x y0 y1} {
-    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
-    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
-}
-
 # Metal2 down onto Metal1 through one Via1 centred at x, y
 proc drop {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc count {sizes key length minimum} {
-    if {![dict exists $sizes $key]} {
-        error "sizes.tcl has no $key"
-    }
-    set value [dict get $sizes $key]
-    if {[llength $value] != $length} {
-        error "sizes.tcl: $key needs $length counts, not '$value'"
-    }
-    foreach number $value {
-        if {![string is integer -strict $number] || $number < $minimum} {
-            error "sizes.tcl: $key holds '$number', not an integer of at least $minimum"
-        }
-    }
-    return $value
-}
-
-proc band {mag name} {
-    lassign [pin_shape $mag $name] layer x0 y0 x1 y1
-    list $y0 $y1
 }
 
 proc same {a b} {

@@ -29,11 +29,6 @@ proc drive_stages {sizes} {
 }
 
 # Bottom and top of a labelled track of a leaf
-proc band {mag name} {
-    lassign [pin_shape $mag $name] layer x0 y0 x1 y1
-    list $y0 $y1
-}
-
 # Metal1 rail up to a 1 um Metal3 bus at x
 proc rail_tap {x y0 y1} {
     rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1

@@ -2,42 +2,9 @@
 
 source layout/common.tcl
 
-# Rails of punit_slice and tracks of the comparator and TPM leaves, in um from the leaf's bottom edge
+# Rails of punit_slice and tracks of the TPM legs, in um from the leaf's bottom edge
 set slice_rails {VIN {2.55 4.65} VOUT {0.15 2.25} gate {3.54 3.76}}
-set tracks {bias {0.15 0.45} step {0.75 1.05} code {1.80 2.10} supply {2.85 3.35}}
 set leg_tracks {VSS {0.18 0.48} Q {0.63 0.93} VTB {1.45 1.75} VAREF {2.85 3.35}}
-
-# Bottom and top of a track in the row at y
-proc span {name y {tracks tracks}} {
-    lassign [dict get [set ::$tracks] $name] bottom top
-    list [expr {$y + $bottom}] [expr {$y + $top}]
-}
-
-# Metal1 track up to a 1 um Metal3 bus at x
-proc bus_tap {x y0 y1} {
-    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
-    rect via1 [expr {$x + 0.10}] [expr {$y0 + 0.05}] [expr {$x + 0.40}] [expr {$y1 - 0.05}]
-    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
-}
-
-# Metal2 track onto a 1 um Metal3 bus at x
-proc bus_via {x y0 y1} {
-    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
-    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
-}
-
-proc count {sizes key length minimum} {
-    set value [dict get $sizes $key]
-    if {[llength $value] != $length} {
-        error "sizes.tcl: $key needs $length counts, not '$value'"
-    }
-    foreach number $value {
-        if {![string is integer -strict $number] || $number < $minimum} {
-            error "sizes.tcl: $key holds '$number', not an integer of at least $minimum"
-        }
-    }
-    return $value
-}
 
 # Four units, one row each, stacked in the same orientation. VIN comes in
 # from a bus on the left and VOUT leaves through a bus on the right, so every
