@@ -255,7 +255,7 @@ This runs `tclsh capstan/capstan.tcl droop SPEC ?FOLDER?`, where FOLDER defaults
 | ss_cold | 8.00 | 4.282 | 180.0 | 190.31 | 181.55 | 0.954 |
 | ff_hot | 8.00 | 1.810 | 220.0 | 65.82 | 66.83 | 1.015 |
 
-The ratio at ff_hot lies 0.015 above the upper bound, so `make droop` failed on that run. With the DREF window re-centred 6.6 mV lower (`doc/db_controller.md`), the later sign-off run of the same day gives ratios of 0.903 (tt), 0.956 (ss_cold) and 0.968 (ff_hot), all within the bounds, because the units now turn on later in the response and more of the deficit lasts for all of T_R. The estimate takes C_O as an ideal capacitor. The extracted VOUT network adds resistance between the load and the MIM plates, which drops VOUT at once when the load steps, and is a likely cause; it was not measured. At ss_cold and tt the droop comes close to the estimate because the first unit conducts only late in the response, so nearly the whole deficit lasts for nearly all of T_R.
+The ratio at ff_hot lies 0.015 above the upper bound, so `make droop` failed on that run. With the DREF window re-centred 6.6 mV lower (`doc/db_controller.md`), the later sign-off run of the same day gives ratios of 0.903 (tt), 0.956 (ss_cold) and 0.968 (ff_hot), all within the bounds, likely because the units now turn on later in the response, so more of the deficit lasts for all of T_R. The estimate takes C_O as an ideal capacitor. The extracted VOUT network adds resistance between the load and the MIM plates, which drops VOUT at once when the load steps, and is a likely cause; it was not measured. At ss_cold and tt the droop comes close to the estimate because the first unit conducts only late in the response, so nearly the whole deficit lasts for nearly all of T_R.
 
 ## Results
 

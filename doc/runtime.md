@@ -75,5 +75,8 @@ Measured on 2026-12-21 on the 8-core machine, with the window of the spec case a
 | `make mixed` (DB loop at tt through d_cosim, and the window search) | | 84.9 s of ngspice analysis in the loop deck |
 | `tclsh tests/all.tcl -file rtl.test` (Icarus testbench, eight cases) | 2 s | |
 | drc, lvs and pex of `db_replicas` alone (a scratch configuration with its leaves) | 12.7 s | |
+| `signoff run signoff/ldo.toml` (spec 1726 s; faults stopped early on a patch that no longer applied where it should) | 33 min 57 s | 92 min 13 s |
 
 The window deck takes about 4.5 s of one core per run and runs 310 times, so it adds about 24 core-minutes to `make check`. That puts `make` well past the plan's 30 core-minutes for make. Each run holds about 400 devices with mismatch and sweeps VOUT over two spans of 107 and 125 points. The deck leaves out the bias generator, whose operating point took 27 s in a first version, and the samples take Q from the nominal run of their corner instead of searching it, which halved a run. The sweep step cannot grow past 1 mV without losing the 0.25 mV that test window-5.1 holds.
+
+That sign-off run shared the machine with `make check`, `make test` and other runs, so its spec time (1726 s against 759 s before) is not a clean figure. The fault swap_cmp12_invariant runs `make check` on a patched copy and on a clean one, so the window deck adds about 48 core-minutes to sign-off's faults check as well. CI_TIMES
