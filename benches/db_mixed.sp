@@ -1,5 +1,5 @@
 * db_mixed: DB replicas and the TPM at transistor level, the DB controller in Verilog through d_cosim
-.param varef=0.800 vdref_l=0.790 vdref_h=0.796 ib_tpm=4.85u q_start=425 period=10n blank=20 horizon=70
+.param varef=0.800 vdref_l=0.7837 vdref_h=0.7891 ib_tpm=4.85u q_start=425 period=10n blank=20 horizon=70
 .csparam vdd={vdd}
 .csparam period={period}
 .csparam blank={blank}

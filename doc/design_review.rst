@@ -71,7 +71,7 @@ First review
      - medium
      - A 33 mV shift at about 0.02 mV per LSB takes about 14 decisions, and at four samples per decision that is 84 of the 100 cycles in 1 us.
      - The step of Q doubles while the trip point stays on one side and shrinks when it crosses. The tool sizes the schedule for 50 cycles at the worst corner. R2-3 and R3-3 changed how a decision is made.
-     - The size step picks S_START and S_MAX from the Q range table with a cycle model of the controller, and prints the worst count at every corner (``build/ldo/db_controller.txt``, 33 cycles at ff_hot on 2026-12-21). Test rtl-3.1 holds the model against the Verilog testbench's first_step. The recovery bench that would show it at transistor level is not built (``ldo:spec:recovery``).
+     - The size step picks S_START and S_MAX from the Q range table with a cycle model of the controller, and prints the worst count at every corner (``build/ldo/db_controller.txt``, 44 cycles at ff_hot on 2026-12-21). Test rtl-3.1 holds the model against the Verilog testbench's first_step. The recovery bench that would show it at transistor level is not built (``ldo:spec:recovery``).
 
 Second review
 -------------

@@ -26,12 +26,12 @@ Operation, cycle by cycle:
 2. vg, rh and rl pass through two-flop synchronisers. The comparator being placed is the one whose gate changed last, or, with no change since t rose, the lowest-index comparator whose unit is off (R3-4).
 3. rh high and rl low is a read inside the window. rl high means the trip point is below VDREF_L, so Q rises. rh low means it is above VDREF_H, so Q falls.
 4. Q moves by 2^s. s starts at S_START, grows by one after each step in the same direction up to S_MAX, and shrinks by one on a reversal before the step is taken.
-5. From the first reversal or the first read inside the window on, the controller decides every second cycle, so that the replicas, which take 5 to 12 ns to resolve after VTB moves (R3-3), have settled. It holds only after two reads inside the window in a row at an unchanged Q.
+5. From the first reversal or the first read inside the window on, the controller decides every second cycle, so that the replicas, which take 5 to 12 ns to resolve after VTB moves (R3-3), have settled. VTB itself settles far more slowly (see Mixed-signal check). It holds only after two reads inside the window in a row at an unchanged Q.
 6. At the hold, t falls, READY rises and a count of BLANK cycles starts. The clock runs until the count ends (R2-4). At the end of the count the unit gates must show the code state of the held comparator (units below it on, it and those above off), or t is set again. This catches a load step that came inside the blanking time.
 
 | Parameter | Value | Set by |
 |---|---|---|
-| S_START, S_MAX | 4, 4 | `capstan size`, from the Q range table (`build/ldo/db_controller.txt`) |
+| S_START, S_MAX | 3, 4 | `capstan size`, from the Q range table (`build/ldo/db_controller.txt`) |
 | BLANK | 20 cycles | default of the module; it must outlast the assist's take-over at ss_cold, which is not known until the assist exists |
 
 The step stays small because of the synchronisers. Near the window a decision every second cycle still sees Q from before the last move, so a step wider than the window in codes overshoots on every move. With S_MAX of 6 or more the tool's cycle model never holds at any corner.
@@ -40,33 +40,34 @@ The step stays small because of the synchronisers. Near the window a decision ev
 
 `capstan size` picks S_START and S_MAX after the trip-point modulator (`capstan/db_controller.tcl`). For every corner it fits the trip-point shift against Q to f(Q) = A ln(1 + Q/B), with the slope at Q = 0 and at Q = 4095 equal to the largest and smallest LSB effect of the Q range table, and converts the window width to codes at each code state's centring code. A cycle model that follows the Verilog, synchronisers and a 12 ns replica delay included, then runs every move between the codes of two code states, and from the state-0 code after a reset. The schedule with the fewest cycles at the worst corner is kept, and the step stops with a line naming `clock` when no schedule holds within 50 cycles.
 
-From `make` on `tests/cases/ldo.tcl` on 2026-12-21:
+From `make` on `tests/cases/ldo.tcl` on 2026-12-21, with the window of 783.7 to 789.1 mV:
 
 | Corner | Worst cycles | Worst move | Window (codes) |
 |---|---|---|---|
-| tt | 29 | 3 to 0 | 58.8 |
-| ss_cold | 26 | 3 to 0 | 70.2 |
-| ff_hot | 33 | 3 to 0 | 47.8 |
-| ff_hot_low | 33 | reset to 3 | 51.1 |
+| tt | 32 | 2 to 0 | 39.9 |
+| ss_cold | 28 | reset to 3 | 47.0 |
+| ff_hot | 44 | 3 to 0 | 31.0 |
+| ss_hot | 44 | 3 to 0 | 36.7 |
+| ff_hot_low | 44 | 3 to 0 | 34.7 |
 
-The other six corners need 27 to 32 cycles.
+The other five corners need 31 or 32 cycles. The plan's 6 mV window gave S_START 4 and at most 36 cycles, so the narrower 5.4 mV window costs 8 cycles at the worst corner.
 
 ## Testbench
 
 `rtl/tb_db_td.v` runs the module on a behavioural model in Icarus Verilog, and `tests/rtl.test` runs it in `make test` with the tool's schedule, the references of the spec case and the LSB effects and state-0 code at tt. The model has four units of I_D = 4.494 mA into 200 pF, trip points that follow the same f(Q), 10 mV apart, with a 10 mV step leg on every comparator whose unit is on, replicas that follow their trip point after a set delay, and an assist that sources up to I_D towards VAREF while t is low. A unit follows its comparator after 0.3 ns. With 2 ns, which is closer to the real comparator and driver, the four model units ring together by about 90 mV at every load and no unit ever toggles alone, so four of the cases fail. The real fast loop with the assist off should be checked for the same ringing once the whole LDO exists.
 
-A case passes when it ends with READY high and the placed comparator's trip point (leg off) at the held Q inside [VDREF_L, VDREF_H]. Cycles are gated clock edges while t is high, summed over every search of the case. Results of `tclsh tests/all.tcl -file rtl.test` on 2026-12-21:
+A case passes when it ends with READY high and the placed comparator's trip point (leg off) at the held Q inside [VDREF_L, VDREF_H]. Cycles are gated clock edges while t is high, summed over every search of the case. Results of `make test` on 2026-12-21, with the final schedule:
 
 | Case | What it shows | Cycles | Result |
 |---|---|---|---|
-| first_step | settled at 1 mA with READY high, 1 to 9 mA in 100 ps | 22 | pass |
-| second_step | a second step after blanking restarts the controller (R2-1, R2-4) | 12 | pass |
-| step_in_blanking | a step inside the blanking time is caught at the end of the count | 11 | pass |
+| first_step | settled at 1 mA with READY high, 1 to 9 mA in 100 ps | 23 | pass |
+| second_step | a second step after blanking restarts the controller (R2-1, R2-4) | 13 | pass |
+| step_in_blanking | a step inside the blanking time is caught at the end of the count | 12 | pass |
 | step_down | 9 to 1 mA | 13 | pass |
-| matched_load | a load that whole units carry, so nothing toggles after the first edges (R2-3) | 16 | pass |
-| start_low | reset and search at 0.5 mA, no unit on (R3-4) | 17 | pass |
-| slow_replicas | first_step with replicas that resolve 12 ns after VTB moves (R3-3) | 23 | pass |
-| reset_warm | reset and search, then a q_load warm start, then a step | 22 | pass |
+| matched_load | a load that whole units carry, so nothing toggles after the first edges (R2-3) | 17 | pass |
+| start_low | reset and search at 0.5 mA, no unit on (R3-4) | 15 | pass |
+| slow_replicas | first_step with replicas that resolve 12 ns after VTB moves (R3-3) | 24 | pass |
+| reset_warm | reset and search, then a q_load warm start, then a step | 23 | pass |
 
 In first_step, units 0 and 1 turn on in the same synchroniser sample, so the controller places CMP1 first. The code-state check at the end of blanking catches this and a second search places CMP2, which is why the case takes two searches. The tool's cycle model gives 23 cycles for first_step (test rtl-3.1 holds the two within 30 %).
 
