@@ -86,6 +86,8 @@ The cell `db_replicas` holds one pair of replicas per comparator. A replica is m
 | EN | input | T of the controller |
 | RH0 to RH3, RL0 to RL3 | output | high while VDREF_H or VDREF_L lies above the replica's trip point |
 
+`layout/db_replicas.tcl` tiles the cell from the counts of `sizes.tcl` in eight rows, H0 to H3 and L0 to L3. Each row holds its comparator's leaves on the quantizer's tracks, the switches side by side, and past the right-hand buses the NAND and the inverter in four columns. In `signoff run signoff/ldo.toml` of 2026-12-21 the cell is 104.2 um by 38.4 um (4,001 um2), LVS matches 358 devices and 15 ports, and the extracted wiring is 418.5 fF. drc, lvs and pex pass on it and on `dbr_sw` (1.2 um by 2.4 um).
+
 The replicas mirror the comparators' current from VTBN, so the bias generator's IB_DBC output is not used. A replica of its own diode fed from IB_DBC would have had to settle after every rise of T.
 
 ## The window over mismatch
