@@ -77,6 +77,8 @@ Measured on 2026-12-21 on the 8-core machine, with the window of the spec case a
 | drc, lvs and pex of `db_replicas` alone (a scratch configuration with its leaves) | 12.7 s | |
 | `signoff run signoff/ldo.toml` (spec 1726 s; faults stopped early on a patch that no longer applied where it should) | 33 min 57 s | 92 min 13 s |
 
-The window deck takes about 4.5 s of one core per run and runs 310 times, so it adds about 24 core-minutes to `make check`. That puts `make` well past the plan's 30 core-minutes for make. Each run holds about 400 devices with mismatch and sweeps VOUT over two spans of 107 and 125 points. The deck leaves out the bias generator, whose operating point took 27 s in a first version, and the samples take Q from the nominal run of their corner instead of searching it, which halved a run. The sweep step cannot grow past 1 mV without losing the 0.25 mV that test window-5.1 holds.
+The window deck takes about 4.5 s of one core per run and runs 310 times, so it adds about 24 core-minutes to `make check`. That puts `make` well past the plan's 30 core-minutes for make. Each run holds about 400 devices with mismatch and sweeps VOUT over two spans of 107 and 125 points. The deck leaves out the bias generator, whose operating point took 27 s in a first version, keeps only the first stage of each driver, groups the parallel enable switches, and the samples take Q from the nominal run of their corner instead of searching it, which took about 2.5 s off each run. A coarser sweep step was not tried, because at 1 mV the sweep already reads up to 0.13 mV off a bisection (test window-5.1 allows 0.25 mV).
 
-That sign-off run shared the machine with `make check`, `make test` and other runs, so its spec time (1726 s against 759 s before) is not a clean figure. The fault swap_cmp12_invariant runs `make check` on a patched copy and on a clean one, so the window deck adds about 48 core-minutes to sign-off's faults check as well. CI_TIMES
+That sign-off run shared the machine with `make check`, `make test` and other runs, so its spec time (1726 s against 759 s before) is not a clean figure. The fault swap_cmp12_invariant runs `make check` on a patched copy and on a clean one, so the window deck adds about 48 core-minutes to sign-off's faults check as well.
+
+`.ci/run` on a clean clone of f16b98f with shared/ beside it and an empty HOME, on the otherwise idle 8-core machine, took 28 min 27 s and 162 CPU-minutes. Inside it, `make check` ended about 5 minutes after `make size` and the tiling, `make mixed` took 44.2 s of ngspice analysis, and the sign-off run of the LDO spent 406 s in spec and 710 s in faults. It was not run on 2 cores; at 162 CPU-minutes it would take well over the 60 minutes that the plan allows there.
