@@ -18,7 +18,7 @@ The mismatch draw runs the trips bench `mc_runs` times at tt with the kit's `_mi
 
 The units are compared on the top cell's own paint, row by row. Metal that runs the full height of the stage (the VIN and VOUT buses with their via3) is common to all units and is left out. What remains in each row is the unit's gate line and its straps to the two buses. Magic writes merged paint as horizontal strips, which split differently at the ends of a bus, so the comparison is made on a canonical form of each layer and not on the rect lines of the file.
 
-The window deck (`capstan/window.tcl`) runs once without mismatch at every corner of the spec dict, where it places Q for CMP0 at the window centre, and then `mc_runs` times with mismatch at every corner at that Q, sample N with seed `mc_seed + N - 1`. Both DREF inputs of the replicas sit on VOUT, so two sweeps of VOUT (step legs off, then on) give the effective trip point of every comparator and of its two replicas, each where the first inverter behind it crosses half the supply. Comparator and replica share VTB, so their trip points move together with Q and only the offset between them matters, which is why one Q serves all four comparators. The effective window of a comparator is VDREF_L and VDREF_H moved by its offsets to the low and high replica. The bias generator is left out of this deck, and IB_TPM of the bias sizing at that corner (`bias.txt`) feeds VTBN. Until the assist amplifier exists, the regulated VOUT is VAREF, so a window that holds gets the status partial, which is not a pass. The deck's report `build/ldo/window.txt` gives the offsets per corner, the least margin, the DREF pair that would give the largest least margin over this draw, and every margin.
+The window deck (`capstan/window.tcl`) runs once without mismatch at every corner of the spec dict, where it places Q for CMP0 at the window centre, and then `mc_runs` times with mismatch at every corner at that Q, sample N with seed `mc_seed + N - 1`. Both DREF inputs of the replicas sit on VOUT, so two sweeps of VOUT (step legs off, then on) give the effective trip point of every comparator and of its two replicas, each where the first inverter behind it crosses half the supply. Comparator and replica share VTB, so their trip points move together with Q and only the offset between them matters, which is why one Q serves all four comparators. The effective window of a comparator is VDREF_L and VDREF_H moved by its offsets to the low and high replica. The bias generator is left out of this deck, and IB_TPM of the bias sizing at that corner (`bias.txt`) feeds VTBN. The deck also keeps only the first stage of each driver, which sets the effective trip point in DC, and puts each replica's eight parallel enable switches into one device with a multiplier, so that their mismatch is drawn once per replica rather than per switch. Until the assist amplifier exists, the regulated VOUT is VAREF, so a window that holds gets the status partial, which is not a pass. The deck's report `build/ldo/window.txt` gives the offsets per corner, the least margin, the DREF pair that would give the largest least margin over this draw, and every margin.
 
 The check writes `build/ldo/invariants.txt`, one line per invariant with its status (pass, fail, not_built or partial), the number of corners and samples it covers, and the worst value with where it was found. An invariant that is not built, or that holds only with a stand-in for a block that is not built, counts as failed. The check exits 1 when a failed invariant has no `capstan:invariants:` row in `signoff/pending`, and prints a listed one as a listed miss.
 
