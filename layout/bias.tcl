@@ -434,24 +434,10 @@ proc bias {sizes build root} {
     write_cell bias $build
 }
 
-if {[catch {
-    if {![info exists env(BUILD)]} {
-        error "BUILD is not set"
-    }
-    set build $env(BUILD)
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root capstan bias.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+tile_main {
+    source [file join $::root capstan bias.tcl]
     set sizes [source [file join $build sizes.tcl]]
     ::capstan::bias::check_sizes $sizes
-    file mkdir [file join $build mag] [file join $build gds]
-
-    drc off
-    snap internal
-    units microns
-    addpath cells
-    bias $sizes $build $root
-} message]} {
-    puts stderr "tile: $message"
-    exit 1
+    bias $sizes $build $::root
 }
-quit -noprompt

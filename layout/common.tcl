@@ -226,3 +226,25 @@ proc band {mag name} {
     lassign [pin_shape $mag $name] layer x0 y0 x1 y1
     list $y0 $y1
 }
+
+# Entry of every tiling script: the body runs with build set to $BUILD
+# after Magic is set up, and any failure ends Magic with one line and exit 1
+proc tile_main {body} {
+    if {[catch {
+        if {![info exists ::env(BUILD)]} {
+            error "BUILD is not set"
+        }
+        set build $::env(BUILD)
+        file mkdir [file join $build mag] [file join $build gds]
+
+        drc off
+        snap internal
+        units microns
+        addpath cells
+        apply [list build $body] $build
+    } message]} {
+        puts stderr "tile: $message"
+        exit 1
+    }
+    quit -noprompt
+}

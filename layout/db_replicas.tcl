@@ -249,21 +249,6 @@ proc db_replicas {sizes build} {
     write_cell db_replicas $build
 }
 
-if {[catch {
-    if {![info exists env(BUILD)]} {
-        error "BUILD is not set"
-    }
-    set build $env(BUILD)
-    set sizes [source [file join $build sizes.tcl]]
-    file mkdir [file join $build mag] [file join $build gds]
-
-    drc off
-    snap internal
-    units microns
-    addpath cells
-    db_replicas $sizes $build
-} message]} {
-    puts stderr "tile: $message"
-    exit 1
+tile_main {
+    db_replicas [source [file join $build sizes.tcl]] $build
 }
-quit -noprompt

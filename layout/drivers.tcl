@@ -158,21 +158,6 @@ proc drivers {sizes build} {
     write_cell drivers $build
 }
 
-if {[catch {
-    if {![info exists env(BUILD)]} {
-        error "BUILD is not set"
-    }
-    set build $env(BUILD)
-    set sizes [source [file join $build sizes.tcl]]
-    file mkdir [file join $build mag] [file join $build gds]
-
-    drc off
-    snap internal
-    units microns
-    addpath cells
-    drivers $sizes $build
-} message]} {
-    puts stderr "tile: $message"
-    exit 1
+tile_main {
+    drivers [source [file join $build sizes.tcl]] $build
 }
-quit -noprompt

@@ -339,21 +339,7 @@ proc fast_loop {build} {
     write_cell fast_loop $build
 }
 
-if {[catch {
-    if {![info exists env(BUILD)]} {
-        error "BUILD is not set"
-    }
-    set build $env(BUILD)
-    file mkdir [file join $build mag] [file join $build gds]
-
-    drc off
-    snap internal
-    units microns
-    addpath cells
+tile_main {
     addpath [file join $build mag]
     fast_loop $build
-} message]} {
-    puts stderr "tile: $message"
-    exit 1
 }
-quit -noprompt

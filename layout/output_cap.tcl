@@ -37,23 +37,8 @@ proc output_cap {sizes build} {
     write_cell output_cap $build
 }
 
-if {[catch {
-    if {![info exists env(BUILD)]} {
-        error "BUILD is not set"
-    }
-    set build $env(BUILD)
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root capstan output_cap.tcl]
-    set sizes [source [file join $build sizes.tcl]]
-    file mkdir [file join $build mag] [file join $build gds]
-
-    drc off
-    snap internal
-    units microns
-    addpath cells
-    output_cap $sizes $build
-} message]} {
-    puts stderr "tile: $message"
-    exit 1
+set root [file dirname [file dirname [file normalize [info script]]]]
+tile_main {
+    source [file join $::root capstan output_cap.tcl]
+    output_cap [source [file join $build sizes.tcl]] $build
 }
-quit -noprompt

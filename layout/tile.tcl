@@ -375,23 +375,10 @@ proc quantizer {sizes build} {
     write_cell quantizer $build
 }
 
-if {[catch {
-    if {![info exists env(BUILD)]} {
-        error "BUILD is not set"
-    }
-    set build $env(BUILD)
+set straps_path [file join [file dirname [info script]] straps.tcl]
+tile_main {
     set sizes [source [file join $build sizes.tcl]]
-    set straps [source [file join [file dirname [info script]] straps.tcl]]
-    file mkdir [file join $build mag] [file join $build gds]
-
-    drc off
-    snap internal
-    units microns
-    addpath cells
+    set straps [source $::straps_path]
     power_stage $sizes $straps $build
     quantizer $sizes $build
-} message]} {
-    puts stderr "tile: $message"
-    exit 1
 }
-quit -noprompt
