@@ -22,6 +22,41 @@ proc bus_via {x y0 y1} {
     rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
 }
 
+# One comparator's leaves in the row at y, named after tag: its sense
+# leaves from p_start, its pull-downs and step legs from n_start, and the
+# straps from the row's supply and VTB tracks to the buses at the left
+# edge. widths gives the leaf widths, because leaf_size loads the leaf and
+# would leave the block being drawn. Returns the ends of both groups.
+proc comparator_row {tag y counts widths p_start n_start} {
+    lassign $counts sense pulldowns legs
+    set x $p_start
+    for {set j 0} {$j < $sense} {incr j} {
+        place cmp_p xp${tag}_$j $x $y
+        set x [expr {$x + [dict get $widths cmp_p]}]
+    }
+    set p_end $x
+    set x $n_start
+    for {set j 0} {$j < $pulldowns} {incr j} {
+        place cmp_n xn${tag}_$j $x $y
+        set x [expr {$x + [dict get $widths cmp_n]}]
+    }
+    for {set j 0} {$j < $legs} {incr j} {
+        place cmp_x xx${tag}_$j $x $y
+        set x [expr {$x + [dict get $widths cmp_x]}]
+    }
+
+    # supply strap
+    lassign [span supply $y] y0 y1
+    rect metal1 0 $y0 $p_start $y1
+    bus_tap 0 $y0 $y1
+
+    # VTB
+    lassign [span bias $y] y0 y1
+    rect metal1 1.6 $y0 $p_start $y1
+    bus_tap 1.6 [expr {$y0 - 0.03}] [expr {$y1 + 0.03}]
+    list $p_end $x
+}
+
 # Counts of sizes.tcl, checked before anything is drawn
 proc count {sizes key length minimum} {
     if {![dict exists $sizes $key]} {

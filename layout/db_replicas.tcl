@@ -94,6 +94,7 @@ proc db_replicas {sizes build} {
     set right [expr {$vin_bus + 1.0}]
     set top [expr {8 * $pitch}]
 
+    set leaf_widths [dict create cmp_p $p_width cmp_n $n_width cmp_x $x_width]
     load db_replicas -silent
     set row 0
     foreach side {H L} {
@@ -108,35 +109,11 @@ proc db_replicas {sizes build} {
             lassign [list [expr {$y + [lindex $vss 0]}] [expr {$y + [lindex $vss 1]}]] r0 r1
 
             # comparator leaves
-            set x $p_start
-            for {set j 0} {$j < [lindex $p_counts $index]} {incr j} {
-                place cmp_p xp${name}_$j $x $y
-                set x [expr {$x + $p_width}]
-            }
-            set p_end $x
+            set counts [list [lindex $p_counts $index] $n_count [lindex $x_counts $index]]
+            lassign [comparator_row $name $y $counts $leaf_widths $p_start $n_start] p_end n_end
             for {set j 0} {$j < $switches} {incr j} {
                 place dbr_sw xe${name}_$j [expr {$switch_x + $j * $switch_width}] $y
             }
-            set x $n_start
-            for {set j 0} {$j < $n_count} {incr j} {
-                place cmp_n xn${name}_$j $x $y
-                set x [expr {$x + $n_width}]
-            }
-            for {set j 0} {$j < [lindex $x_counts $index]} {incr j} {
-                place cmp_x xx${name}_$j $x $y
-                set x [expr {$x + $x_width}]
-            }
-            set n_end $x
-
-            # VDREF supply strap
-            lassign [span supply $y] y0 y1
-            rect metal1 0 $y0 $p_start $y1
-            bus_tap 0 $y0 $y1
-
-            # VTB
-            lassign [span bias $y] y0 y1
-            rect metal1 1.6 $y0 $p_start $y1
-            bus_tap 1.6 [expr {$y0 - 0.03}] [expr {$y1 + 0.03}]
 
             # O from the sense drains to the switch and up to the O line
             lassign [span code $y] c0 c1

@@ -193,36 +193,14 @@ proc quantizer {sizes build} {
     set east [expr {max($cmp_end, $replica_end, $p_start + $row_width) + 1.0}]
     set top [expr {$leg_bottom + [llength $rows] * $leg_height}]
 
+    set leaf_widths [dict create cmp_p $p_width cmp_n $n_width cmp_x $x_width]
     load quantizer -silent
     foreach index {0 1 2 3} {
         set y [expr {$index * $height}]
 
-        set x $p_start
-        for {set j 0} {$j < [lindex $p_counts $index]} {incr j} {
-            place cmp_p xp${index}_$j $x $y
-            set x [expr {$x + $p_width}]
-        }
-        set p_end $x
-        set x $n_start
-        for {set j 0} {$j < $n_count} {incr j} {
-            place cmp_n xn${index}_$j $x $y
-            set x [expr {$x + $n_width}]
-        }
-        for {set j 0} {$j < [lindex $x_counts $index]} {incr j} {
-            place cmp_x xx${index}_$j $x $y
-            set x [expr {$x + $x_width}]
-        }
-        set n_end $x
-
-        # VOUT supply strap
-        lassign [span supply $y] y0 y1
-        rect metal1 0 $y0 $p_start $y1
-        bus_tap 0 $y0 $y1
-
-        # VTB
-        lassign [span bias $y] y0 y1
-        rect metal1 1.6 $y0 $p_start $y1
-        bus_tap 1.6 [expr {$y0 - 0.03}] [expr {$y1 + 0.03}]
+        # leaves, VOUT supply strap and VTB
+        set counts [list [lindex $p_counts $index] $n_count [lindex $x_counts $index]]
+        lassign [comparator_row $index $y $counts $leaf_widths $p_start $n_start] p_end n_end
 
         # code output across the gap
         lassign [span code $y] y0 y1
