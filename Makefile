@@ -3,7 +3,12 @@ SPEC ?= tests/cases/ldo.tcl
 # may use and ignore OpenMP's thread settings, which nproc also honours.
 WORKERS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all size layout check droop mixed test signoff clean
+.PHONY: all size netlist layout check droop mixed test signoff clean
+
+# Tiling scripts under layout/, in the order that their cells are used;
+# a fault entry may retile fewer. SAMPLES overrides mc_runs of the spec.
+TILE ?= tile bias output_cap drivers db_replicas fast_loop
+SAMPLES ?=
 
 all:
 	$(MAKE) size
@@ -13,11 +18,15 @@ all:
 size:
 	tclsh capstan/capstan.tcl size $(SPEC) -workers $(WORKERS)
 
+# after a change to the written sizes: the netlists and trip points again
+netlist:
+	tclsh capstan/capstan.tcl netlist $(SPEC) -workers $(WORKERS)
+
 layout:
-	tclsh capstan/capstan.tcl tile $(SPEC)
+	tclsh capstan/capstan.tcl tile $(SPEC) -scripts "$(TILE)"
 
 check:
-	tclsh capstan/capstan.tcl check $(SPEC) -workers $(WORKERS)
+	tclsh capstan/capstan.tcl check $(SPEC) -workers $(WORKERS) $(if $(SAMPLES),-samples $(SAMPLES))
 
 # after make signoff, from the droop bench's runs
 droop:

@@ -9,41 +9,66 @@
 * iteration counts that bound the run, the same as in every sizing deck
 .options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
 
-* The reference net is not named varef, which would hide the parameter
-xdut vin vout 0 vtb vtbn ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 fast_loop
+* The deck holds three circuits, chosen by circuit and rebuilt by reset:
+* 1 the bias generator alone, 2 a second quantizer with its drivers for
+* the Q search, 3 the fast loop. Only the fast loop is carried through the
+* transient, and no circuit holds a cell that is switched off.
+.param circuit=1 state=0
+
 vin vin 0 {vdd}
 vref ref 0 {varef}
 
-* The bias generator's IB_TPM output is read into a copy of the TPM's VTBN
-* diode and then carried into VTBN by ibias, with the generator disabled
-* through EN. Left on, or switched off by its supply, which leaves its
-* nodes floating, it stops later operating points at ss_cold from
-* converging.
-vbias vb 0 {vdd}
-ven en 0 {vdd}
-xb vb 0 en amp tpm dbc 0 bias
+.if (circuit == 1)
+* IB_TPM read into a copy of the TPM's VTBN diode. The core has a
+* zero-current state, and Newton from zero needs gmin stepping, so the
+* nodeset starts it near the running state at every corner.
+xb vin 0 vin amp tpm dbc 0 bias
 vamp amp 0 {vdd-0.45}
 vdbc dbc 0 0.35
 vsense tpm tpm_load 0
 xload0 tpm_load tpm_load 0 cmp_n
 xload1 tpm_load tpm_load 0 cmp_n
-ibias 0 vtbn 0
+.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6} v(xb.x)=0
+.nodeset v(xb.enb)=0 v(xb.na)=0.24 v(xb.pt)={vdd-0.2} v(xb.d2)=0.38 v(xb.s2)=0.075
 
-* A second quantizer with its drivers and with its step legs set by
-* sources finds Q for the code state, as the trips bench does. The fast
-* loop's own legs follow its drivers and latch, which a DC search cannot
-* step through. It stays on after the search, since switched off it leaves
-* floating nodes that stop the operating points at ss_cold from converging.
-xsearch vsearch vrsearch vtbsearch vtbnsearch 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 ss0 ss1 ss2 ss3 cs0 cs1 cs2 cs3 quantizer
-xsearchdrv vsdrv 0 cs0 cs1 cs2 cs3 ds0 ds1 ds2 ds3 gs0 gs1 gs2 gs3 drivers
-vsdrv vsdrv 0 {vdd}
+.elseif (circuit == 2)
+* Q for the code state, found as the trips bench does, with the step legs
+* set by sources. The fast loop's own legs follow its drivers and latch,
+* which a DC search cannot step through.
+xsearch vsearch ref vtb vtbn 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 ss0 ss1 ss2 ss3 cs0 cs1 cs2 cs3 quantizer
+xsearchdrv vin 0 cs0 cs1 cs2 cs3 ds0 ds1 ds2 ds3 gs0 gs1 gs2 gs3 drivers
 vsearch vsearch 0 {varef}
-vrsearch vrsearch 0 {varef}
-isearch 0 vtbnsearch 0
+isearch 0 vtbn 0
 vss0 ss0 0 0
 vss1 ss1 0 0
 vss2 ss2 0 0
 vss3 ss3 0 0
+vq0 q0 0 0
+vq1 q1 0 0
+vq2 q2 0 0
+vq3 q3 0 0
+vq4 q4 0 0
+vq5 q5 0 0
+vq6 q6 0 0
+vq7 q7 0 0
+vq8 q8 0 0
+vq9 q9 0 0
+vq10 q10 0 0
+vq11 q11 0 0
+* At ss_cold the off devices of a start from zero leave the driver nodes
+* without conductance, and every operating point of the search went through
+* gmin stepping. Newton starts from every unit off instead.
+.nodeset v(cs0)={vdd} v(cs1)={vdd} v(cs2)={vdd} v(cs3)={vdd}
+.nodeset v(xsearchdrv.a0)=0 v(xsearchdrv.a1)=0 v(xsearchdrv.a2)=0 v(xsearchdrv.a3)=0
+.nodeset v(xsearchdrv.b0)={vdd} v(xsearchdrv.b1)={vdd} v(xsearchdrv.b2)={vdd} v(xsearchdrv.b3)={vdd}
+.nodeset v(ds0)=0 v(ds1)=0 v(ds2)=0 v(ds3)=0
+.nodeset v(gs0)={vdd} v(gs1)={vdd} v(gs2)={vdd} v(gs3)={vdd}
+.nodeset v(vtb)=0.4 v(vtbn)=0.4
+
+.else
+* The reference net is not named varef, which would hide the parameter
+xdut vin vout 0 vtb vtbn ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 fast_loop
+ibias 0 vtbn 0
 
 * load step at 6 ns; the assist stands as a source at its pre-step current
 iload vout 0 pwl(0 {iload0} 6n {iload0} 6.1n {iload1})
@@ -62,6 +87,21 @@ shold force vout ctl 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 vctl ctl 0 pwl(0 1 5.5n 1 5.6n 0)
 
+* The units of the code state start on and the rest off. The step legs
+* latch with the drivers, so each comparator starts on its own branch.
+.ic v(xdut.vg0)={vdd*(state < 1)} v(xdut.s0)={vdd*(state > 0)}
+.ic v(xdut.vg1)={vdd*(state < 2)} v(xdut.s1)={vdd*(state > 1)}
+.ic v(xdut.vg2)={vdd*(state < 3)} v(xdut.s2)={vdd*(state > 2)}
+.ic v(xdut.vg3)={vdd*(state < 4)} v(xdut.s3)={vdd*(state > 3)}
+* Newton starts from the same state, which spares it gmin stepping
+.nodeset v(xdut.c0)={vdd*(state < 1)} v(xdut.xd_a0)={vdd*(state > 0)} v(xdut.xd_b0)={vdd*(state < 1)}
+.nodeset v(xdut.c1)={vdd*(state < 2)} v(xdut.xd_a1)={vdd*(state > 1)} v(xdut.xd_b1)={vdd*(state < 2)}
+.nodeset v(xdut.c2)={vdd*(state < 3)} v(xdut.xd_a2)={vdd*(state > 2)} v(xdut.xd_b2)={vdd*(state < 3)}
+.nodeset v(xdut.c3)={vdd*(state < 4)} v(xdut.xd_a3)={vdd*(state > 3)} v(xdut.xd_b3)={vdd*(state < 4)}
+.nodeset v(xdut.vg0)={vdd*(state < 1)} v(xdut.s0)={vdd*(state > 0)} v(xdut.vg1)={vdd*(state < 2)} v(xdut.s1)={vdd*(state > 1)}
+.nodeset v(xdut.vg2)={vdd*(state < 3)} v(xdut.s2)={vdd*(state > 2)} v(xdut.vg3)={vdd*(state < 4)} v(xdut.s3)={vdd*(state > 3)}
+.nodeset v(vout)={varef} v(vtb)=0.4 v(vtbn)=0.4
+
 vq0 q0 0 0
 vq1 q1 0 0
 vq2 q2 0 0
@@ -74,6 +114,7 @@ vq8 q8 0 0
 vq9 q9 0 0
 vq10 q10 0 0
 vq11 q11 0 0
+.endif
 
 .control
 set num_threads=1
@@ -83,34 +124,21 @@ let unit = 0
 let state = 0
 let code = 0
 let assist = 0
+let held = 0
+let bits = 0*vector(12)
 
-* The bias generator finds its operating point with the fast loop and the
-* second quantizer off, which needs no transient fallback at ss_cold
-alter vin dc=0
-alter vref dc=0
-alter vsearch dc=0
-alter vrsearch dc=0
-alter vsdrv dc=0
+* bias generator
 op
-alter vin dc=$&vdd
-alter vref dc=$&varef
 let ib_tpm = i(vsense)
 echo ib_tpm = $&ib_tpm
+
+* One unit's current in the fast loop itself, whose straps it sees: at
+* the top code every trip point lies far above VAREF, so all four units
+* are on with VOUT held there
+alterparam circuit=3
+alterparam state=4
+reset
 alter ibias dc=$&ib_tpm
-alter ven dc=0
-alter vsdrv dc=$&vdd
-alter vrsearch dc=$&varef
-alter isearch dc=$&ib_tpm
-alter vsearch dc=$&varef
-let centre = (vdref_l + vdref_h)/2
-set centre = "$&centre"
-
-* The runs below take up to about 1300 time points each (the step at
-* ss_cold) and fail at 6000.
-stop after 6000
-
-* one unit's current: at the top code every trip point lies far above
-* VAREF, so all four units are on with VOUT held there
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   alter vq$bit dc=$&vdd
 end
@@ -118,7 +146,11 @@ alter @vforce[pwl] = [ 0 $&varef 1n $&varef ]
 op
 let unit = i(vforce)/4
 echo unit_ma = $&unit
-alter @vforce[pwl] = [ 0 0.87 1n $&varef ]
+
+* search circuit
+alterparam circuit=2
+reset
+alter isearch dc=$&ib_tpm
 
 * code state: the units that the pre-step load holds on, the assist takes the rest
 let state = floor(iload0/unit)
@@ -131,35 +163,58 @@ end
 
 * Q search, MSB first: a bit stays while unit k of the second quantizer
 * stays off with VOUT at the window centre
-alter vsearch dc=$centre
-let code = 0
-foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
-  alter vq$bit dc=0
-end
+let centre = (vdref_l + vdref_h)/2
+alter vsearch dc=$&centre
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   alter vq$bit dc=$&vdd
   op
   let above = v(gs0)*(state eq 0) + v(gs1)*(state eq 1) + v(gs2)*(state eq 2) + v(gs3)*(state eq 3) - vdd/2
   if above > 0
     let code = code + 2^$bit
+    let bits[$bit] = 1
   else
     alter vq$bit dc=0
   end
 end
 echo q = $&code
 
+* step circuit with Q and the code state
+alterparam circuit=3
+alterparam state=$&state
+reset
+alter ibias dc=$&ib_tpm
+foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
+  if bits[$bit] > 0
+    alter vq$bit dc=$&vdd
+  end
+end
+
+* The runs below take up to about 1300 time points each (the step at
+* ss_cold) and fail at 6000.
+stop after 6000
+
 * the warm start alone gives the assist current that holds VOUT at VAREF
 tran 100p 5.4n
 let assist = iload0 - i(vforce)[length(i(vforce)) - 1]
 alter iassist dc=$&assist
 echo assist_ma = $&assist
-let held = (iload0 - assist)/unit
-echo held_units = $&held
 
-tran 100p 56n
+* The extreme lies inside 20 ns after the edge at every corner, so the
+* run stops there
+tran 100p 26n
 meas tran vpre find v(vout) at=6n
-meas tran vmin min v(vout) from=6n to=56n
-meas tran tmin min_at v(vout) from=6n to=56n
+meas tran vmin min v(vout) from=6n to=26n
+meas tran tmin min_at v(vout) from=6n to=26n
+foreach i 0 1 2 3
+  meas tran gate$i find v(xdut.vg$i) at=5.9n
+  if gate$i < vdd/2
+    let held = held + 1
+  end
+end
+echo held_units = $&held
+if held ne state
+  echo Error: the warm start holds $&held units, not the $&state of the code state
+end
 let droop_mv = (vpre - vmin)*1000
 let response_ns = (tmin - 6.01n)*1e9
 let step_ma = (iload1 - iload0)*1000

@@ -7,7 +7,9 @@ foreach part {spec ngspice corners decks netlist power drivers bias comparators 
 }
 
 proc usage {} {
-    puts stderr "usage: capstan.tcl size|tile|check|mixed SPEC ?-workers N?"
+    puts stderr "usage: capstan.tcl size|netlist|mixed SPEC ?-workers N?"
+    puts stderr "       capstan.tcl check SPEC ?-workers N? ?-samples N?"
+    puts stderr "       capstan.tcl tile SPEC ?-scripts NAMES?"
     puts stderr "       capstan.tcl droop SPEC ?FOLDER?"
     exit 2
 }
@@ -73,10 +75,7 @@ proc size {spec source workers} {
     # views first, then the trips bench on the written netlist
     set staging [file join $build staging]
     file delete -force $staging
-    ::capstan::netlist::write $sizes [file join $staging spice] $source
-    ::capstan::bias::write [dict get $bias sizes] [file join $staging spice] $source
-    ::capstan::output_cap::write $cap_sizes [file join $staging spice] $source
-    ::capstan::netlist::write_fast_loop [file join $staging spice] $source
+    write_views [dict merge $sizes [dict get $bias sizes] $cap_sizes] [file join $staging spice] $source
     set table [::capstan::comparators::table $spec [file join $staging spice quantizer.spice] $workers]
     set trips_report [::capstan::comparators::report $comparators $table]
     puts -nonewline $trips_report
@@ -110,6 +109,43 @@ proc size {spec source workers} {
     write_text [file join $build db_controller.txt] $db_report
 }
 
+# Netlists of every cell from one dict of sizes
+proc write_views {sizes folder source} {
+    ::capstan::netlist::write $sizes $folder $source
+    ::capstan::bias::write $sizes $folder $source
+    ::capstan::output_cap::write $sizes $folder $source
+    ::capstan::netlist::write_fast_loop $folder $source
+}
+
+# After a change to build/NAME/sizes.tcl (a planted fault, a hand edit),
+# the netlists and the trip points at the sizing corners are written again
+# from it. Nothing is sized.
+proc netlist {spec source workers} {
+    set build [file join build [dict get $spec name]]
+    set path [file join $build sizes.tcl]
+    if {![file isfile $path]} {
+        return -code error -errorcode CAPSTAN "netlist: no $path, run the size step first"
+    }
+    set sizes [source $path]
+    set staging [file join $build staging]
+    file delete -force $staging
+    write_views $sizes [file join $staging spice] $source
+
+    puts "capstan: trip points from $path"
+    set table [::capstan::comparators::table $spec [file join $staging spice quantizer.spice] $workers]
+    set comparators [dict create log [list "trip points written again from $path, nothing sized"]]
+    foreach key {cmp_p cmp_n cmp_x} {
+        dict set comparators $key [dict get $sizes $key]
+    }
+    set trips_report [::capstan::comparators::report $comparators $table]
+    puts -nonewline $trips_report
+
+    file delete -force [file join $build spice]
+    file rename [file join $staging spice] [file join $build spice]
+    file delete -force $staging
+    write_text [file join $build trips.txt] $trips_report
+}
+
 proc speed_report {speed currents} {
     set text "# Comparator speed: CMP0 and its driver on one unit, VOUT falling at the step's slew into C_O\n"
     foreach line [dict get $speed log] {
@@ -134,19 +170,27 @@ proc bias_currents {outputs} {
     return $currents
 }
 
-proc tile {spec} {
-    global env
+proc tile {spec scripts} {
+    global env root
     set build [file join build [dict get $spec name]]
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set env(BUILD) $build
-    foreach script {layout/tile.tcl layout/bias.tcl layout/output_cap.tcl layout/drivers.tcl layout/db_replicas.tcl layout/fast_loop.tcl} {
-        exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >@ stdout 2>@ stderr
+    if {[llength $scripts] == 0} {
+        return -code error -errorcode CAPSTAN "tile: no tiling script named"
+    }
+    foreach name $scripts {
+        if {![file isfile [file join $root layout $name.tcl]]} {
+            return -code error -errorcode CAPSTAN "tile: no tiling script layout/$name.tcl"
+        }
+    }
+    foreach name $scripts {
+        exec magic -dnull -noconsole -rcfile $rc layout/$name.tcl < /dev/null >@ stdout 2>@ stderr
     }
 }
 
 # Trip points at every corner from the sizing run, and over the mismatch
 # draw at tt; a failed invariant stops make unless signoff/pending lists it.
-proc check {spec source workers} {
+proc check {spec source workers {samples ""}} {
     global root
     set build [file join build [dict get $spec name]]
     set netlist [file join $build spice quantizer.spice]
@@ -171,13 +215,21 @@ proc check {spec source workers} {
             return -code error -errorcode CAPSTAN "check: [file join $build trips.txt] has rows for $place, which is not a corner of the spec"
         }
     }
-    set samples [dict get $spec mc_runs]
+    if {$samples eq ""} {
+        set samples [dict get $spec mc_runs]
+    }
+    dict set spec mc_runs $samples
     set seed [dict get $spec mc_seed]
-    puts "capstan: mismatch draw, $samples samples at $typical"
-    set table [::capstan::comparators::mismatch_table $spec $netlist $typical $workers]
     set drawn [file join $build trips_mismatch.txt]
-    write_text $drawn "# Trips bench over $samples mismatch samples at $typical. Place $typical/N is sample N, run with seed [expr {$seed - 1}] + N.\n[::capstan::comparators::rows $table]"
-    set trips [dict merge $trips [::capstan::check::read_trips $drawn]]
+    file delete $drawn
+    if {$samples > 0} {
+        puts "capstan: mismatch draw, $samples samples at $typical"
+        set table [::capstan::comparators::mismatch_table $spec $netlist $typical $workers]
+        write_text $drawn "# Trips bench over $samples mismatch samples at $typical. Place $typical/N is sample N, run with seed [expr {$seed - 1}] + N.\n[::capstan::comparators::rows $table]"
+        set trips [dict merge $trips [::capstan::check::read_trips $drawn]]
+    } else {
+        puts "capstan: no mismatch draw, the trip points of the sizing corners only"
+    }
 
     # DB window over the draw at every corner
     puts "capstan: DB window, $samples samples at [llength $corners] corners"
@@ -247,6 +299,8 @@ set arguments $argv
 if {[llength $arguments] < 2} usage
 lassign $arguments command source
 set workers 1
+set samples ""
+set scripts {tile bias output_cap drivers db_replicas fast_loop}
 set folder [file join build signoff ldo spec droop]
 if {$command eq "droop"} {
     if {[llength $arguments] > 3} usage
@@ -261,6 +315,14 @@ foreach {option value} [lrange $arguments 2 end] {
             if {![string is integer -strict $value] || $value < 1} usage
             set workers $value
         }
+        -samples {
+            if {$command ne "check" || ![regexp {^(0|[1-9]\d*)$} $value]} usage
+            set samples $value
+        }
+        -scripts {
+            if {$command ne "tile"} usage
+            set scripts $value
+        }
         default usage
     }
 }
@@ -270,11 +332,12 @@ if {[catch {
     set spec [::capstan::spec::read $source]
     switch -- $command {
         size {size $spec $source $workers}
-        tile {tile $spec}
+        tile {tile $spec $scripts}
+        netlist {netlist $spec $source $workers}
         droop {droop $spec $source $folder}
         mixed {::capstan::mixed::check $spec $workers}
         check {
-            if {![check $spec $source $workers]} {
+            if {![check $spec $source $workers $samples]} {
                 exit 1
             }
         }

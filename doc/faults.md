@@ -1,19 +1,19 @@
 # Planted faults
 
-Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project and its build. A fault must turn a passing check into a failing one. Faults that wait for a bench or a block that does not exist yet stay listed in `signoff/pending`.
+Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project and its build. A fault must turn a passing check into a failing one. Each entry rebuilds only what its patch touches and judges only the item that must fail. The swap and the halved C_O are planted on the sizes that the tool wrote (`build/ldo/sizes.tcl`), and `make netlist` writes the netlists and the trip points at the sizing corners again from them without sizing anything. Faults that wait for a bench or a block that does not exist yet stay listed in `signoff/pending`.
 
 | Fault | Patch | Built with | Caught by | State |
 |---|---|---|---|---|
-| cut_punit_spacing | cut_punit_spacing.patch | make layout | drc on punit_slice and power_stage | in signoff/ldo.toml |
-| open_vo_strap | open_vo_strap.patch | make layout | lvs on quantizer | in signoff/ldo.toml |
+| cut_punit_spacing | cut_punit_spacing.patch | nothing (a drawn leaf) | drc:punit_slice | in signoff/ldo.toml |
+| open_vo_strap | open_vo_strap.patch | `make layout TILE=tile` | lvs:quantizer | in signoff/ldo.toml |
 | corner_search_best | corner_search_best.patch | | tests/corners.test | in signoff/ldo.toml |
-| swap_cmp12_invariant | swap_cmp12.patch | make size | `make check`, monotonic trip points | in signoff/ldo.toml |
-| swap_cmp12_ripple | swap_cmp12.patch | | spec:ripple | listed, waits for the steady bench |
-| halve_co | halve_co.patch | make size layout | spec:droop | listed, waits for the droop row to pass on the clean fast loop |
+| swap_cmp12_invariant | swap_cmp12.patch | `make netlist` | `make check SAMPLES=0`, monotonic trip points | in signoff/ldo.toml |
+| swap_cmp12_ripple | swap_cmp12.patch | `make netlist`, then the quantizer, fast_loop and ldo tiled again | spec:ripple | listed, waits for the steady bench |
+| halve_co | halve_co.patch | `make netlist`, `make layout TILE="output_cap fast_loop"` | spec:droop | listed, waits for the droop row to pass on the clean fast loop |
 
 ## C_O halved
 
-The patch halves c_out in `tests/cases/ldo.tcl` to 100 pF. The sizing then tiles 12 MIM units instead of 24 and writes them into the netlist of `output_cap`, and the tiling draws the smaller array, so the extracted fast loop loses half of its capacitance. Its entry would rebuild with `make size layout` and fail spec:droop.
+The patch halves the MIM unit count in the written sizes from 24 to 12. `make netlist` then writes 12 units into the netlist of `output_cap`, and the tiling of `output_cap` and `fast_loop` draws the smaller array, so the extracted fast loop loses half of its capacitance. Its entry would rebuild with those two steps and fail spec:droop. The spec dict is left alone, so the sizing is not part of the fault.
 
 By hand, with the sized loop delay: VOUT starts at VAREF, 7 mV above CMP0's effective trip point (793 mV within the 4 mV step of the trips bench), and falls at dI / C_O until the first unit conducts. The comparator speed step sized CMP0 and its driver for a delay of 2.59 ns at ss_cold (`build/ldo/speed.txt`). Twelve units give 91.3 pF at cap_bcs, so VOUT falls at 8 mA / 91.3 pF = 87.7 mV/ns, and the droop is at least 7 mV + 87.7 mV/ns x 2.59 ns = 234 mV. With the full 182.5 pF the same sum gives 121 mV, against 139 mV in a schematic run of the droop bench, so the sum is not far below the simulation. The halved C_O thus exceeds 150 mV at ss_cold.
 
