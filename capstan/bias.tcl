@@ -267,18 +267,10 @@ proc ::capstan::bias::runs {spec sizes workers tag corners {probe 0}} {
             lappend expect m_[lindex $device 0] i_[lindex $device 0]
         }
     }
-    set jobs {}
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [file join $folder $corner] \
-            deck [bench_deck $spec $corner $netlist $sizes dc $extra] \
-            expect $expect seed [dict get $spec mc_seed]]
-    }
-    set table {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set table $corner $result
-    }
-    return $table
+    set deck [list apply {{spec netlist sizes extra corner} {
+        bench_deck $spec $corner $netlist $sizes dc $extra
+    } ::capstan::bias} $spec $netlist $sizes $extra]
+    ::capstan::decks::run_corners $spec [list bias $tag] $corners $deck $expect $workers
 }
 
 # One device of every group: name, instance path, type, role. Diodes are
@@ -551,18 +543,14 @@ proc ::capstan::bias::startup {spec sizes workers tag corners} {
     set folder [::capstan::decks::folder $spec bias $tag]
     set netlist [file join $folder bias.spice]
     write $sizes $folder "the bias sizing step"
-    set jobs {}
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [file join $folder startup_$corner] \
-            deck [bench_deck $spec $corner $netlist $sizes startup] \
-            expect {iref_ua settle_ns} seed [dict get $spec mc_seed]]
+    set deck [list apply {{spec netlist sizes corner} {
+        bench_deck $spec $corner $netlist $sizes startup
+    } ::capstan::bias} $spec $netlist $sizes]
+    set table [::capstan::decks::run_corners $spec [list bias $tag] $corners $deck \
+        {iref_ua settle_ns} $workers startup_]
+    dict map {corner values} $table {
+        dict create iref_ua [dict get $values iref_ua] settle_ns [dict get $values settle_ns]
     }
-    set table {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set table $corner [dict create iref_ua [dict get $result iref_ua] settle_ns [dict get $result settle_ns]]
-    }
-    return $table
 }
 
 proc ::capstan::bias::report {sizes table log {started {}}} {

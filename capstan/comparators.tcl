@@ -83,17 +83,14 @@ echo step_$case = \$&step
 
 # Smallest step over corners and cases for one pair
 proc ::capstan::comparators::least_step {spec upper lower cases workers tag} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
     set expect [lmap case $cases {string cat step_ $case}]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec comparators $tag $corner] \
-            deck [pair_deck $spec $corner $upper $lower $cases] \
-            expect $expect seed [dict get $spec mc_seed]]
-    }
+    set deck [list apply {{spec upper lower cases corner} {
+        pair_deck $spec $corner $upper $lower $cases
+    } ::capstan::comparators} $spec $upper $lower $cases]
+    set table [::capstan::decks::run_corners $spec [list comparators $tag] \
+        [::capstan::spec::corners $spec] $deck $expect $workers]
     set steps {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
+    dict for {corner result} $table {
         foreach name $expect {
             dict set steps $corner/$name [dict get $result $name]
         }
@@ -224,19 +221,11 @@ proc ::capstan::comparators::judge_gates {table} {
 }
 
 proc ::capstan::comparators::table {spec netlist workers} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    set expect [bench_expect]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec trips $corner] \
-            deck [bench_deck $spec $corner $netlist] \
-            expect $expect seed [dict get $spec mc_seed]]
-    }
-    set table {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set table $corner $result
-    }
+    set deck [list apply {{spec netlist corner} {
+        bench_deck $spec $corner $netlist
+    } ::capstan::comparators} $spec $netlist]
+    set table [::capstan::decks::run_corners $spec trips [::capstan::spec::corners $spec] \
+        $deck [bench_expect] $workers]
     judge_gates $table
     return $table
 }
@@ -381,20 +370,12 @@ echo delay = \$&delay
 
 # Slowest delay over corners for count units of the bias mirror
 proc ::capstan::comparators::probe_speed {spec bias slices stages workers count} {
-    set currents [pulldown_currents $bias $count]
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec speed u$count $corner] \
-            deck [speed_deck $spec $corner [dict get $currents $corner] $slices $stages] \
-            expect {trip delay} seed [dict get $spec mc_seed]]
-    }
-    set delays {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set delays $corner [dict get $result delay]
-    }
-    ::capstan::corners::worst $delays max
+    set deck [list apply {{spec currents slices stages corner} {
+        speed_deck $spec $corner [dict get $currents $corner] $slices $stages
+    } ::capstan::comparators} $spec [pulldown_currents $bias $count] $slices $stages]
+    set table [::capstan::decks::run_corners $spec [list speed u$count] \
+        [::capstan::spec::corners $spec] $deck {trip delay} $workers]
+    ::capstan::corners::worst [dict map {corner values} $table {dict get $values delay}] max
 }
 
 # Fewest mirror units whose slowest delay meets the target

@@ -29,3 +29,21 @@ proc ::capstan::decks::deck {title spec corner body {mismatch 0}} {
 proc ::capstan::decks::folder {spec args} {
     file join build [dict get $spec name] run {*}$args
 }
+
+# One deck a corner, run in parallel, as a dict corner -> values. The deck
+# command is called with the corner appended, and the run of a corner goes
+# to the folder place/prefix+corner.
+proc ::capstan::decks::run_corners {spec place corners deck expect workers {prefix ""}} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [dict create \
+            folder [folder $spec {*}$place $prefix$corner] \
+            deck [{*}$deck $corner] \
+            expect $expect seed [dict get $spec mc_seed]]
+    }
+    set table {}
+    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
+        dict set table $corner $result
+    }
+    return $table
+}

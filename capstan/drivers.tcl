@@ -97,18 +97,12 @@ echo edge = \$&edge
 
 # Slowest gate edge over corners for a last-stage count
 proc ::capstan::drivers::probe_last {spec slices workers last} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec drivers last$last $corner] \
-            deck [edge_deck $spec $corner $slices $last] expect edge seed [dict get $spec mc_seed]]
-    }
-    set edges {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set edges $corner [dict get $result edge]
-    }
-    ::capstan::corners::worst $edges max
+    set deck [list apply {{spec slices last corner} {
+        edge_deck $spec $corner $slices $last
+    } ::capstan::drivers} $spec $slices $last]
+    set table [::capstan::decks::run_corners $spec [list drivers last$last] \
+        [::capstan::spec::corners $spec] $deck edge $workers]
+    ::capstan::corners::worst [dict map {corner values} $table {dict get $values edge}] max
 }
 
 # Smallest last-stage count whose slowest gate edge meets the target
@@ -218,18 +212,11 @@ proc ::capstan::drivers::judge {spec table} {
 }
 
 proc ::capstan::drivers::check {spec slices stages workers} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec drivers check $corner] \
-            deck [check_deck $spec $corner $slices $stages] \
-            expect [check_expect] seed [dict get $spec mc_seed]]
-    }
-    set table {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set table $corner $result
-    }
+    set deck [list apply {{spec slices stages corner} {
+        check_deck $spec $corner $slices $stages
+    } ::capstan::drivers} $spec $slices $stages]
+    set table [::capstan::decks::run_corners $spec {drivers check} \
+        [::capstan::spec::corners $spec] $deck [check_expect] $workers]
     judge $spec $table
     return $table
 }

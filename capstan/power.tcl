@@ -114,19 +114,11 @@ print strap_drop
 
 # Unit current at every corner
 proc ::capstan::power::currents {spec slices paths workers} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec power s$slices $corner] \
-            deck [deck $spec $corner $slices $paths] \
-            expect {unit_current strap_drop} seed [dict get $spec mc_seed]]
-    }
-    set table {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set table $corner $result
-    }
-    return $table
+    set deck [list apply {{spec slices paths corner} {
+        deck $spec $corner $slices $paths
+    } ::capstan::power} $spec $slices $paths]
+    ::capstan::decks::run_corners $spec [list power s$slices] [::capstan::spec::corners $spec] \
+        $deck {unit_current strap_drop} $workers
 }
 
 # Whether the weakest corner carries the need: {ok current corner}

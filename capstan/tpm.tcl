@@ -120,54 +120,45 @@ proc ::capstan::tpm::sizes_with {sizes base weights} {
     return $sizes
 }
 
-# CMP0's trip point in code state 0 with Q = 0, every corner
+# CMP0's trip point in code state 0 with Q = 0
+proc ::capstan::tpm::base_deck {spec sizes currents corner} {
+    set vdd [dict get $spec corners $corner vin]
+    set body "[circuit $spec $sizes [dict get $currents $corner] 1].control\nset num_threads=1\n"
+    append body "[code_lines 0 $vdd]\n[state_lines 0 $vdd]\n[trip_lines 0 trip]\n.endc"
+    ::capstan::decks::deck "tpm base" $spec $corner $body
+}
+
+# Worst base trip point over corners
 proc ::capstan::tpm::probe_base {spec sizes currents workers base} {
     set trial [sizes_with $sizes $base [weights 5 1]]
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    foreach corner $corners {
-        set vdd [dict get $spec corners $corner vin]
-        set body "[circuit $spec $trial [dict get $currents $corner] 1].control\nset num_threads=1\n"
-        append body "[code_lines 0 $vdd]\n[state_lines 0 $vdd]\n[trip_lines 0 trip]\n.endc"
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec tpm base$base $corner] \
-            deck [::capstan::decks::deck "tpm base" $spec $corner $body] \
-            expect trip seed [dict get $spec mc_seed]]
-    }
-    set trips {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set trips $corner [dict get $result trip]
-    }
-    ::capstan::corners::worst $trips max
+    set table [::capstan::decks::run_corners $spec [list tpm base$base] [::capstan::spec::corners $spec] \
+        [list ::capstan::tpm::base_deck $spec $trial $currents] trip $workers]
+    ::capstan::corners::worst [dict map {corner values} $table {dict get $values trip}] max
 }
 
 # Current of one coarse leg over one fine leg, both on, at the replica's VTB
-# with Q at the bottom, middle and top of its range; the least ratio counts
+proc ::capstan::tpm::ratio_deck {spec sizes currents codes corner} {
+    set vdd [dict get $spec corners $corner vin]
+    set body "[circuit $spec $sizes [dict get $currents $corner] 1]"
+    append body "[::capstan::netlist::leaf tpm_leg][::capstan::netlist::leaf tpm_fine]"
+    append body "von von 0 $vdd\nxcoarse varef coarse von 0 tpm_leg\necoarse coarse 0 vtb 0 1\n"
+    append body "xfine varef fine von 0 tpm_fine\nefine fine 0 vtb 0 1\n"
+    append body ".control\nset num_threads=1\n[state_lines 0 $vdd]\n"
+    foreach code $codes {
+        append body "[code_lines $code $vdd]\nop\nlet ratio = i(ecoarse)/i(efine)\necho ratio_$code = \$&ratio\n"
+    }
+    append body ".endc"
+    ::capstan::decks::deck "tpm leg ratio" $spec $corner $body
+}
+
+# Leg ratio with Q at the bottom, middle and top of its range; the least
+# ratio counts
 proc ::capstan::tpm::ratios {spec sizes currents workers} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
     set codes [list 0 [expr {([top_code] + 1) / 2 - 1}] [top_code]]
-    foreach corner $corners {
-        set vdd [dict get $spec corners $corner vin]
-        set body "[circuit $spec $sizes [dict get $currents $corner] 1]"
-        append body "[::capstan::netlist::leaf tpm_leg][::capstan::netlist::leaf tpm_fine]"
-        append body "von von 0 $vdd\nxcoarse varef coarse von 0 tpm_leg\necoarse coarse 0 vtb 0 1\n"
-        append body "xfine varef fine von 0 tpm_fine\nefine fine 0 vtb 0 1\n"
-        append body ".control\nset num_threads=1\n[state_lines 0 $vdd]\n"
-        foreach code $codes {
-            append body "[code_lines $code $vdd]\nop\nlet ratio = i(ecoarse)/i(efine)\necho ratio_$code = \$&ratio\n"
-        }
-        append body ".endc"
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec tpm ratio $corner] \
-            deck [::capstan::decks::deck "tpm leg ratio" $spec $corner $body] \
-            expect [lmap code $codes {string cat ratio_ $code}] seed [dict get $spec mc_seed]]
-    }
-    set ratios {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set ratios $corner [lindex [::capstan::corners::worst $result min] 0]
-    }
-    return $ratios
+    set table [::capstan::decks::run_corners $spec {tpm ratio} [::capstan::spec::corners $spec] \
+        [list ::capstan::tpm::ratio_deck $spec $sizes $currents $codes] \
+        [lmap code $codes {string cat ratio_ $code}] $workers]
+    dict map {corner values} $table {lindex [::capstan::corners::worst $values min] 0}
 }
 
 # Most fine bits whose sum stays a margin below one coarse leg at every corner
@@ -241,19 +232,11 @@ proc ::capstan::tpm::judge {spec table} {
 }
 
 proc ::capstan::tpm::range_table {spec sizes currents workers} {
-    set jobs {}
-    set corners [::capstan::spec::corners $spec]
-    foreach corner $corners {
-        lappend jobs [dict create \
-            folder [::capstan::decks::folder $spec tpm range $corner] \
-            deck [range_deck $spec $sizes $corner [dict get $currents $corner]] \
-            expect [range_expect] seed [dict get $spec mc_seed]]
-    }
-    set table {}
-    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
-        dict set table $corner $result
-    }
-    return $table
+    set deck [list apply {{spec sizes currents corner} {
+        range_deck $spec $sizes $corner [dict get $currents $corner]
+    } ::capstan::tpm} $spec $sizes $currents]
+    ::capstan::decks::run_corners $spec {tpm range} [::capstan::spec::corners $spec] \
+        $deck [range_expect] $workers
 }
 
 # Base replica and the split into fine and coarse bits, before the comparators
