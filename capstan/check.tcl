@@ -13,11 +13,7 @@ proc ::capstan::check::fail {message} {
 
 # Trip-point table as written by the comparators step: place -> state -> {CMP0 .. CMP3} in mV
 proc ::capstan::check::read_trips {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no trip-point table $path"
     }
     set table {}

@@ -28,11 +28,7 @@ proc ::capstan::db_controller::is_number {text} {
 proc ::capstan::db_controller::read_table {path} {
     variable design
     variable needed
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no Q range table $path"
     }
 

@@ -53,31 +53,20 @@ proc ::capstan::droop::worst {margins} {
     ::capstan::corners::worst $margins min
 }
 
-# droop_mv, response_ns and step_ma from one run log of the droop bench.
-# A .meas line may carry "at=" fields after its value.
+# droop_mv, response_ns and step_ma from one run log of the droop bench
 proc ::capstan::droop::read_run {path} {
     variable figures
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no run log $path"
     }
 
     set values {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^\s*([^\s=]+)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
-            continue
-        }
-        set name [string tolower $name]
+    foreach {number name value numeric} [::capstan::ngspice::assignments $text] {
         if {$name ni $figures} {
             continue
         }
-        if {![is_number $value] || ![regexp {^(\s+\w+=\s*\S+)*\s*$} $rest]} {
-            fail "$path:$number: $name \"[string trim $value$rest]\" is not a number"
+        if {!$numeric} {
+            fail "$path:$number: $name \"[string trim $value]\" is not a number"
         }
         if {[dict exists $values $name]} {
             fail "$path:$number: $name printed twice"
@@ -127,11 +116,7 @@ proc ::capstan::droop::cap_factor {spec corner} {
 # the corner values as products (0.9*1.5E-15), so a product of plain
 # numbers is accepted and anything else fails.
 proc ::capstan::droop::cap_areas {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no cap corner library $path"
     }
 

@@ -35,11 +35,7 @@ proc ::capstan::mixed::is_code {text} {
 proc ::capstan::mixed::bench_lines {values} {
     variable root
     set path [file join $root benches db_mixed.sp]
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no bench $path"
     }
     set line [join [lmap {name value} $values {string cat $name = $value}]]
@@ -198,11 +194,7 @@ proc ::capstan::mixed::read_log {path kind} {
 
 # Analysis CPU time from ngspice's rusage line, in seconds
 proc ::capstan::mixed::cpu_time {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no log $path"
     }
     if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $text -> seconds] ||
@@ -279,16 +271,12 @@ proc ::capstan::mixed::report {spec report} {
 # name = value lines of a report
 proc ::capstan::mixed::read_report {path} {
     variable report_keys
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    }]} {
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
         fail "no report $path"
     }
     set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+    foreach {number name value numeric} [::capstan::ngspice::assignments $text] {
+        if {[regexp {^\S+$} $value]} {
             dict set values $name $value
         }
     }

@@ -241,36 +241,62 @@ proc ::capstan::ngspice::collect {pool index} {
     set state(wake) 1
 }
 
-# Log lines of the form "name = value". The first error line in the log
-# wins over the exit code, because it says more.
+# Whole text of a file. A file that cannot be read raises open's error.
+proc ::capstan::ngspice::read_text {path} {
+    set channel [open $path r]
+    try {
+        ::read $channel
+    } finally {
+        close $channel
+    }
+}
+
+# "name = value" lines of a log or report as line number, name in lower
+# case, value and whether the value is a number. A .meas result may be
+# followed by "at=" or "targ= trig=" fields, which are dropped. Any other
+# text after the value is kept with it, so such a value is not a number.
+proc ::capstan::ngspice::assignments {text} {
+    set found {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([^\s=]+)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {[is_number $value] && [regexp {^(\s+\w+=\s*\S+)*\s*$} $rest]} {
+            lappend found $number $name $value 1
+        } else {
+            lappend found $number $name $value$rest 0
+        }
+    }
+    return $found
+}
+
+# Values of an ngspice log. The first error line in the log wins over the
+# exit code, because it says more.
 proc ::capstan::ngspice::read_log {path expect {exit ""}} {
     variable error_patterns
 
-    if {[catch {
-        set channel [open $path r]
-        set text [::read $channel]
-        close $channel
-    }]} {
+    if {[catch {read_text $path} text]} {
         return [dict create reason "no log [file tail $path]"]
     }
-
-    set expect [lmap name $expect {string tolower $name}]
-    set values {}
-    set garbled {}
     foreach line [split $text \n] {
         foreach pattern $error_patterns {
             if {[regexp -- $pattern $line]} {
                 return [dict create reason [one_line $line]]
             }
         }
-        # A .meas result may be followed by "at=" or "targ= trig=" fields.
-        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
-            set name [string tolower $name]
-            if {[is_number $value] && [regexp {^(\s+\w+=\s*\S+)*\s*$} $rest]} {
-                dict set values $name $value
-            } elseif {$name in $expect && $garbled eq ""} {
-                set garbled "$name = [one_line $value$rest] is not a number"
-            }
+    }
+
+    set expect [lmap name $expect {string tolower $name}]
+    set values {}
+    set garbled {}
+    foreach {number name value numeric} [assignments $text] {
+        if {$numeric} {
+            dict set values $name $value
+        } elseif {$name in $expect && $garbled eq ""} {
+            set garbled "$name = [one_line $value] is not a number"
         }
     }
     if {$exit ne ""} {

@@ -34,12 +34,8 @@ proc ::capstan::units::integers {words where} {
 # Magic layout text: header, paint, uses and properties
 proc ::capstan::units::read_mag {path} {
     variable label_lines
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "cannot read $path ([lindex [split $message \n] 0])"
+    if {[catch {::capstan::ngspice::read_text $path} text]} {
+        fail "cannot read $path ([lindex [split $text \n] 0])"
     }
 
     set layout [dict create tech "" scale {1 1} uses {} properties {}]

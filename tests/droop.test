@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {spec corners droop} {
+foreach part {spec ngspice corners droop} {
     source [file join $root capstan $part.tcl]
 }
 cd $root

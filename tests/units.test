@@ -4,7 +4,9 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root capstan units.tcl]
+foreach part {ngspice units} {
+    source [file join $root capstan $part.tcl]
+}
 cd $root
 
 set cases tests/cases
