@@ -33,28 +33,18 @@ set rows_left 3.4
 # between the resistor rows and the first n-well
 set well_gap 1.2
 
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Magic's findlabel needs a window, so read the strip labels from the file
+# Middle of the Metal2 strip label of every port. Magic's findlabel needs
+# a window, so the labels are read from the file.
 proc pin_places {cell ports root} {
     set path [file join $root cells $cell.mag]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set unit 0.01
-    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
-        set unit [expr {0.01 * $numerator / $denominator}]
-    }
+    set labels [dict get [mag_read $path] labels]
     set places {}
-    foreach {-> x0 x1 name} [regexp -all -inline -line {^rlabel metal2 (-?\d+) -?\d+ (-?\d+) -?\d+ 0 (\S+)$} $text] {
-        dict set places $name [expr {($x0 + $x1) * $unit / 2}]
-    }
     foreach port $ports {
-        if {![dict exists $places $port]} {
+        if {![dict exists $labels $port] || [lindex [dict get $labels $port] 0] ne "metal2"} {
             error "$path has no Metal2 label $port"
         }
+        lassign [dict get $labels $port] layer x0 y0 x1 y1
+        dict set places $port [expr {($x0 + $x1) / 2}]
     }
     return $places
 }
@@ -95,7 +85,7 @@ proc interleave {first second} {
     return $list
 }
 
-proc span {items widths} {
+proc row_width {items widths} {
     set total 0.0
     foreach item $items {
         set total [expr {$total + [dict get $widths [lindex $item 1]]}]
@@ -187,7 +177,7 @@ proc height {rows} {
 
 # Narrowest width, in steps of a PMOS unit, that gives the smallest area
 proc choose {order widths} {
-    set least [span [lindex [dict get $order core] 0] $widths]
+    set least [row_width [lindex [dict get $order core] 0] $widths]
     set step [dict get $widths bias_p]
     set best {}
     for {set units 1} {$units * $step < 4 * $least} {incr units} {

@@ -83,6 +83,11 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# One 0.2 um cut centred on x, y
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 proc pin {name index layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -260,6 +265,27 @@ proc cell_box {cell} {
 proc band {mag name} {
     lassign [pin_shape $mag $name] layer x0 y0 x1 y1
     list $y0 $y1
+}
+
+# Tracks of a drv_p leaf stacked on a drv_n leaf of height edge, in um from
+# the bottom of the drv_n: IN and OUT across the shared edge, the VSS and VIN
+# rails, and the IN and OUT pins of the drv_n alone
+proc driver_tracks {p n edge} {
+    lassign [band $p IN] p_in0 p_in1
+    lassign [band $p OUT] p_out0 p_out1
+    lassign [band $n IN] n_in0 n_in1
+    lassign [band $n OUT] n_out0 n_out1
+    if {abs($p_in0) > 0.001 || abs($p_out0) > 0.001
+            || abs($n_in1 - $edge) > 0.001 || abs($n_out1 - $edge) > 0.001} {
+        error "drv_p must keep IN and OUT on its bottom edge and drv_n on its top edge"
+    }
+    lassign [band $p VIN] v0 v1
+    dict create \
+        in [list $n_in0 [expr {$edge + $p_in1}]] \
+        out [list $n_out0 [expr {$edge + $p_out1}]] \
+        vss [band $n VSS] \
+        vin [list [expr {$edge + $v0}] [expr {$edge + $v1}]] \
+        n_in [list $n_in0 $n_in1] n_out [list $n_out0 $n_out1]
 }
 
 # Entry of every tiling script: the body runs with build set to $BUILD

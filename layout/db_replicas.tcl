@@ -8,11 +8,6 @@ set p_start 3.4
 set switch_gap {0.8 1.0}
 set column_gap 1.2
 
-# Metal2 down onto Metal1 through one Via1 centred at x, y
-proc drop {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc same {a b} {
     expr {abs([lindex $a 0] - [lindex $b 0]) < 0.001 && abs([lindex $a 1] - [lindex $b 1]) < 0.001}
 }
@@ -45,25 +40,17 @@ proc db_replicas {sizes build} {
     set switch [mag_read cells/dbr_sw.mag]
 
     # the buffer leaves must stack as in the drivers, with dbr_sw in place of a drv_n
-    lassign [band $p IN] p_in0 p_in1
-    lassign [band $p OUT] p_out0 p_out1
-    lassign [band $n IN] n_in0 n_in1
-    lassign [band $n OUT] n_out0 n_out1
-    if {abs($p_in0) > 0.001 || abs($p_out0) > 0.001
-            || abs($n_in1 - $dn_height) > 0.001 || abs($n_out1 - $dn_height) > 0.001} {
-        error "drv_p must keep IN and OUT on its bottom edge and drv_n on its top edge"
-    }
-    if {abs($switch_height - $dn_height) > 0.001 || ![same [band $switch G] [list $n_in0 $n_in1]]
-            || ![same [band $switch D] [list $n_out0 $n_out1]] || ![same [band $switch VSS] [band $n VSS]]} {
-        error "dbr_sw must be as high as drv_n and keep G, D and VSS on the tracks of IN, OUT and VSS"
-    }
     set edge $dn_height
     set stack [expr {$dn_height + $dp_height}]
-    set in [list $n_in0 [expr {$edge + $p_in1}]]
-    set out [list $n_out0 [expr {$edge + $p_out1}]]
-    set vss [band $n VSS]
-    lassign [band $p VIN] v0 v1
-    set vin [list [expr {$edge + $v0}] [expr {$edge + $v1}]]
+    set tracks [driver_tracks $p $n $edge]
+    foreach name {in out vss vin} {
+        set $name [dict get $tracks $name]
+    }
+    set n_out1 [lindex [dict get $tracks n_out] 1]
+    if {abs($switch_height - $dn_height) > 0.001 || ![same [band $switch G] [dict get $tracks n_in]]
+            || ![same [band $switch D] [dict get $tracks n_out]] || ![same [band $switch VSS] $vss]} {
+        error "dbr_sw must be as high as drv_n and keep G, D and VSS on the tracks of IN, OUT and VSS"
+    }
     set source [band $switch S]
 
     # lines over the comparator leaves, the EN line on Metal1 and O on Metal2
@@ -170,12 +157,12 @@ proc db_replicas {sizes build} {
             set middle [expr {($i0 + $i1) / 2}]
             rect metal2 [expr {$en_bus + 0.05}] [expr {$middle - 0.15}] [expr {$a_left - 0.3}] [expr {$middle + 0.15}]
             rect via2 [expr {$en_bus + 0.60}] [expr {$middle - 0.1}] [expr {$en_bus + 0.90}] [expr {$middle + 0.1}]
-            drop [expr {$a_left - 0.45}] $middle
+            cut via1 [expr {$a_left - 0.45}] $middle
             rect metal1 [expr {$a_left - 0.6}] $i0 $a_left $i1
 
             # O down from its line onto both lone rows
             rect metal2 [expr {$d_right + 0.25}] [expr {$middle - 0.15}] [expr {$d_right + 0.55}] $l1
-            drop [expr {$d_right + 0.4}] $middle
+            cut via1 [expr {$d_right + 0.4}] $middle
             rect metal1 $d_right $i0 $b_left $i1
 
             # X from both pull-up columns over the lone drv_n row, then into
@@ -188,7 +175,7 @@ proc db_replicas {sizes build} {
             }
             rect metal3 $a_right [expr {$x1 - 0.3}] $b_left $x1
             rect metal2 $b_right $o0 [expr {$b_right + 0.55}] $o1
-            drop [expr {$b_right + 0.4}] [expr {($o0 + $o1) / 2}]
+            cut via1 [expr {$b_right + 0.4}] [expr {($o0 + $o1) / 2}]
             rect metal1 [expr {$b_right + 0.25}] $i0 $c_left $i1
 
             # M from the switch sources to the drains of the O pull-downs

@@ -28,14 +28,6 @@ proc drive_stages {sizes} {
     return $stages
 }
 
-# Bottom and top of a labelled track of a leaf
-# Metal1 rail up to a 1 um Metal3 bus at x
-proc rail_tap {x y0 y1} {
-    rect metal2 [expr {$x + 0.05}] $y0 [expr {$x + 0.95}] $y1
-    rect via1 [expr {$x + 0.10}] [expr {$y0 + 0.05}] [expr {$x + 0.40}] [expr {$y1 - 0.05}]
-    rect via2 [expr {$x + 0.60}] [expr {$y0 + 0.05}] [expr {$x + 0.90}] [expr {$y1 - 0.05}]
-}
-
 # Metal2 of an output down onto the Metal1 input of the next stage. The via
 # sits in a gap, where neither stage has tracks of its own.
 proc hand_over {x y0 y1} {
@@ -56,21 +48,12 @@ proc drivers {sizes build} {
     set n [mag_read cells/drv_n.mag]
 
     # tracks, in um from the bottom of a driver
-    lassign [band $p IN] p_in0 p_in1
-    lassign [band $p OUT] p_out0 p_out1
-    lassign [band $n IN] n_in0 n_in1
-    lassign [band $n OUT] n_out0 n_out1
-    if {abs($p_in0) > 0.001 || abs($p_out0) > 0.001
-            || abs($n_in1 - $n_height) > 0.001 || abs($n_out1 - $n_height) > 0.001} {
-        error "drv_p must keep IN and OUT on its bottom edge and drv_n on its top edge"
-    }
     set edge $n_height
     set height [expr {$n_height + $p_height}]
-    set in [list $n_in0 [expr {$edge + $p_in1}]]
-    set out [list $n_out0 [expr {$edge + $p_out1}]]
-    set vss [band $n VSS]
-    lassign [band $p VIN] v0 v1
-    set vin [list [expr {$edge + $v0}] [expr {$edge + $v1}]]
+    set tracks [driver_tracks $p $n $edge]
+    foreach name {in out vss vin} {
+        set $name [dict get $tracks $name]
+    }
 
     # S runs back to the left edge on Metal2 in the drv_n row, between the
     # VSS rail taps and the drain stubs of the leaves
@@ -119,8 +102,8 @@ proc drivers {sizes build} {
             lassign $rail r0 r1
             rect metal1 0 [expr {$y + $r0}] $right [expr {$y + $r1}]
         }
-        rail_tap 0 [expr {$y + [lindex $vss 0]}] [expr {$y + [lindex $vss 1]}]
-        rail_tap [expr {$right - $bus}] [expr {$y + [lindex $vin 0]}] [expr {$y + [lindex $vin 1]}]
+        bus_tap 0 [expr {$y + [lindex $vss 0]}] [expr {$y + [lindex $vss 1]}]
+        bus_tap [expr {$right - $bus}] [expr {$y + [lindex $vin 0]}] [expr {$y + [lindex $vin 1]}]
 
         # code input
         set first [lindex $starts 0]
