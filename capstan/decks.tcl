@@ -30,9 +30,9 @@ proc ::capstan::decks::folder {spec args} {
     file join build [dict get $spec name] run {*}$args
 }
 
-# One deck a corner, run in parallel, as a dict corner -> values. The deck
-# command is called with the corner appended, and the run of a corner goes
-# to the folder place/prefix+corner.
+# One deck for each corner, run in parallel, returned as corner -> values.
+# The deck command gets the corner as its last argument, and each run goes
+# to the folder run/PLACE/PREFIXCORNER.
 proc ::capstan::decks::run_corners {spec place corners deck expect workers {prefix ""}} {
     set jobs {}
     foreach corner $corners {
