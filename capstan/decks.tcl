@@ -29,3 +29,21 @@ proc ::capstan::decks::deck {title spec corner body {mismatch 0}} {
 proc ::capstan::decks::folder {spec args} {
     file join build [dict get $spec name] run {*}$args
 }
+
+# One deck for each corner, run in parallel, returned as corner -> values.
+# The deck command gets the corner as its last argument, and each run goes
+# to the folder run/PLACE/PREFIXCORNER.
+proc ::capstan::decks::run_corners {spec place corners deck expect workers {prefix ""}} {
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [dict create \
+            folder [folder $spec {*}$place $prefix$corner] \
+            deck [{*}$deck $corner] \
+            expect $expect seed [dict get $spec mc_seed]]
+    }
+    set table {}
+    foreach corner $corners result [::capstan::ngspice::run_all $jobs $workers] {
+        dict set table $corner $result
+    }
+    return $table
+}
