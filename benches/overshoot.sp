@@ -8,6 +8,13 @@
 .csparam iload1={iload1}
 * iteration counts that bound the run, the same as in every sizing deck
 .options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
+* A TPM leg whose switch is off leaves its inner node on a long PMOS
+* alone, which at ss_cold conducts a few fA, and some extractions of the
+* fast loop then gave a singular matrix at the step's first operating
+* point. The node has no name of its own, so no nodeset reaches it, and
+* 1e12 ohm to ground at every node gives it a path. It moved the droop at
+* ss_cold by 0.01 mV.
+.options rshunt=1e12
 
 * The deck holds three circuits, chosen by circuit and rebuilt by reset:
 * 1 the bias generator alone, 2 a second quantizer with its drivers for
@@ -95,10 +102,10 @@ vctl ctl 0 pwl(0 1 5.5n 1 5.6n 0)
 .ic v(xdut.vg2)={vdd*(state < 3)} v(xdut.s2)={vdd*(state > 2)}
 .ic v(xdut.vg3)={vdd*(state < 4)} v(xdut.s3)={vdd*(state > 3)}
 * Newton starts from the same state, which spares it gmin stepping
-.nodeset v(xdut.c0)={vdd*(state < 1)} v(xdut.xd_a0)={vdd*(state > 0)} v(xdut.xd_b0)={vdd*(state < 1)}
-.nodeset v(xdut.c1)={vdd*(state < 2)} v(xdut.xd_a1)={vdd*(state > 1)} v(xdut.xd_b1)={vdd*(state < 2)}
-.nodeset v(xdut.c2)={vdd*(state < 3)} v(xdut.xd_a2)={vdd*(state > 2)} v(xdut.xd_b2)={vdd*(state < 3)}
-.nodeset v(xdut.c3)={vdd*(state < 4)} v(xdut.xd_a3)={vdd*(state > 3)} v(xdut.xd_b3)={vdd*(state < 4)}
+.nodeset v(xdut.c0)={vdd*(state < 1)} v(xdut.xd.a0)={vdd*(state > 0)} v(xdut.xd.b0)={vdd*(state < 1)}
+.nodeset v(xdut.c1)={vdd*(state < 2)} v(xdut.xd.a1)={vdd*(state > 1)} v(xdut.xd.b1)={vdd*(state < 2)}
+.nodeset v(xdut.c2)={vdd*(state < 3)} v(xdut.xd.a2)={vdd*(state > 2)} v(xdut.xd.b2)={vdd*(state < 3)}
+.nodeset v(xdut.c3)={vdd*(state < 4)} v(xdut.xd.a3)={vdd*(state > 3)} v(xdut.xd.b3)={vdd*(state < 4)}
 .nodeset v(xdut.vg0)={vdd*(state < 1)} v(xdut.s0)={vdd*(state > 0)} v(xdut.vg1)={vdd*(state < 2)} v(xdut.s1)={vdd*(state > 1)}
 .nodeset v(xdut.vg2)={vdd*(state < 3)} v(xdut.s2)={vdd*(state > 2)} v(xdut.vg3)={vdd*(state < 4)} v(xdut.s3)={vdd*(state > 3)}
 .nodeset v(vout)={varef} v(vtb)=0.4 v(vtbn)=0.4
@@ -215,7 +222,7 @@ foreach i 0 1 2 3
 end
 echo held_units = $&held
 if held ne state
-  echo Error: the warm start holds $&held units, not the $&state of the code state
+  echo Error: the warm start holds $&held units but the code state has $&state
 end
 let overshoot_mv = (vmax - vpre)*1000
 let response_ns = (tmax - 6.01n)*1e9

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three design reviews, the first before design work began and the other two while the fast loop was sized (see "Design review of the plan" in the shared documents). This table keeps each finding with the case that failed, the fix that went into the plan, and the test or run that shows it in this repository. Where the part that would show it is not built yet, the row says so and names the open item in ``signoff/pending`` that keeps it.
+The plan went through four design reviews, the first before design work began, the next two while the fast loop was sized, and the fourth after the first extracted fast loop missed the droop row and its sign-off outgrew the run-time budget (see "Design review of the plan" in the shared documents). This table keeps each finding with the case that failed, the fix that went into the plan, and the test or run that shows it in this repository. Where the part that would show it is not built yet, the row says so and names the open item in ``signoff/pending`` that keeps it.
 
 Figures quoted here come from ``make`` on ``tests/cases/ldo.tcl`` (schematic netlists) and from ``signoff run signoff/ldo.toml`` (extracted netlists), run on 2026-12-20, and for the controller, the replicas and the window on 2026-12-21, on the 8-core development machine.
 
@@ -55,8 +55,8 @@ First review
    * - DR-8
      - medium
      - Because the units are identical and the controller searches Q again, a swap of CMP1 and CMP2 may leave no ripple. Halving C_O raises the droop past 150 mV only with a loop delay above about 1.35 ns, and halving only the netlist changes nothing after extraction.
-     - The swapped trip points are tabulated before the ripple entry is added. halve_co halves c_out in the spec dict and rebuilds. A fault that escapes stays listed, and no design is weakened to catch one.
-     - Partly built. The swapped trip points at every corner are in ``doc/faults.md``, and ``swap_cmp12_invariant`` is caught by ``capstan check`` in sign-off's faults check. ``swap_cmp12_ripple`` waits for the steady bench (``capstan:faults:swap_cmp12_ripple``). The patch of ``halve_co`` and its hand calculation (234 mV at ss_cold with the sized delay) are in ``doc/faults.md``, and its entry waits until the clean fast loop meets the droop row (``capstan:faults:halve_co``).
+     - The swapped trip points are tabulated before the ripple entry is added. halve_co halves c_out in the spec dict and rebuilds (changed by R4-5). A fault that escapes stays listed, and no design is weakened to catch one.
+     - Partly built. The swapped trip points at the sign-off corners are in ``doc/faults.md``, and ``swap_cmp12_invariant`` is caught by ``capstan check`` in sign-off's faults check. ``swap_cmp12_ripple`` waits for the steady bench (``capstan:faults:swap_cmp12_ripple``). The patch of ``halve_co`` and its hand calculation (234 mV at ss_cold with the sized delay) are in ``doc/faults.md``, and its entry waits until the clean fast loop meets the droop row (``capstan:faults:halve_co``).
    * - DR-9
      - high
      - About 30 transient runs of 8 minutes each are 240 core-minutes, or 120 minutes on 2 cores, and a single 2.5 us step run alone would take about 36 minutes.
@@ -143,6 +143,44 @@ Review of the revised controller
      - With no VG edge since T was set, the highest-index comparator whose unit is off is CMP3 in almost every code state, so the search first moves Q the wrong way.
      - The lowest-index comparator whose unit is off is placed.
      - Bench cases start_low (0.5 mA, no unit on) and matched_load of ``tests/rtl.test``.
+
+Review of the run-time budget and the droop revision
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1
+     - high
+     - I_REF must stay at or above 5 uA at every corner and the constant-gm core spreads 2.4 times, so the generator alone takes about 33 uA at ff_hot against a 20 uA share. With the comparators left at 66.4 uA the quiescent table came to about 195 uA, 97.9 % at 9 mA.
+     - The table is redrawn with 35 uA for the generator, 50 uA for the comparators (12.5 uA per pull-down at ff_hot), the TPM replica at half, and 50 uA left to the assist.
+     - Not built. The size step writes the quiescent table at ff_hot and 9 mA and judges it against 183 uA (``build/ldo/quiescent.txt``, 179.4 uA with the comparators still at 66.5 uA and 30 uA left to the assist), but the redrawn shares are not sized yet. The steady bench that measures the efficiency at 9 mA is not built (``ldo:spec:efficiency``).
+   * - R4-2
+     - high
+     - The warm start of the overshoot deck held 1 of 2 units at 9 mA at tt and none of 3 at ss_cold, so in the ldo the units would switch, wake the controller and turn a quiet bench into a clocked recovery run past signoff's 30-minute limit.
+     - The warm start sets the code state of the load by initial conditions on the drivers, prints held_units, fails on a mismatch, and the steady run ends at a fixed 150 ns.
+     - The droop and overshoot decks set the units of the code state by ``.ic`` on the drivers of the fast loop and fail the run with an error line when the units held just before the step differ from the code state. In the sign-off run of 2026-12-21 the overshoot deck held 2, 3 and 1 units at tt, ss_cold and ff_hot, the code states of 9 mA, where the former deck had held none. The steady bench is not built (``ldo:spec:ripple``, ``ldo:spec:efficiency``).
+   * - R4-3
+     - high
+     - Scaled from the fast loop's 50 s per 61 ns at tt, a microsecond of the composed recovery bench costs about 14 minutes at tt and 53 at ss_cold, about 80 core-minutes over three corners against a 20 core-minute line.
+     - A 1 ns step for the recovery bench, its own minutes, a budget checked against one timed composed run at tt, and a shorter recovery by design if ss_cold does not fit.
+     - Not built. The recovery bench is not written (``ldo:spec:recovery``). ``make mixed`` times the DB loop at tt through d_cosim and records the analysis time in ``build/ldo/mixed.txt``, and that loop does not hold yet (``capstan:tests:mixed-1.2``).
+   * - R4-4
+     - high
+     - The tiling reads the comparators' leaf counts only under ``make layout``, and signoff extracts the layout, so a swap planted on the netlists alone leaves the extracted quantizer unswapped and the ripple row passes.
+     - swap_cmp12_ripple and halve_co rebuild the netlists and retile the cells that hold the changed leaves.
+     - Not built. Both patches are planted on ``build/ldo/sizes.tcl``, which the tiling reads, and ``make netlist`` with ``make layout TILE=...`` rebuilds only the cells concerned (``doc/faults.md``). The ripple entry waits for the steady bench (``capstan:faults:swap_cmp12_ripple``).
+   * - R4-5
+     - medium
+     - Once the tool takes its delay target from droop_max and C_O, half of c_out asks for 1.71 ns at ss_cold, below the comparator and driver delay, so the tool stops on c_out and signoff counts the failed build as no catch.
+     - halve_co halves the MIM unit count in the written sizes and retiles output_cap and the cells above it, and a tool test shows that a c_out of 100 pF stops the tool with c_out named.
+     - Partly built. ``tests/faults/halve_co.patch`` halves ``cap_units`` in the written sizes and says how its entry rebuilds. The entry waits until the clean fast loop meets the droop row (``capstan:faults:halve_co``). The tool does not take its delay target from droop_max and C_O yet, so the c_out test is not written.
 
 R2-2 was run from the repository root after ``make`` with the kit's ``.spiceinit`` copied into ``build/review``::
 

@@ -25,7 +25,7 @@ On a fresh machine, from the repository root:
     make          # sizes, tiles and checks the LDO of tests/cases/ldo.tcl into build/ldo
     make test     # the project's own tests, after make
 
-`make` runs three steps, which can also be run alone: `make size`, `make layout` and `make check`. `make check` runs the trips bench over 30 mismatch samples at tt and the window deck over 30 samples at every corner, and judges the invariants (`doc/checks.md`). It exits 1 when an invariant fails that `signoff/pending` does not list. `make test` includes the audit of `signoff/pending`, which reads the invariants report, so it needs a `make` first. The audit also reads `build/ldo/droop.txt` and counts the droop estimate as open until `make signoff` and `make droop` have written it with every corner within bounds. `make mixed` runs the DB loop at tt, the TPM and the DB replicas at transistor level with the controller's Verilog through ngspice's d_cosim, and writes `build/ldo/mixed.txt`, which `make test` judges. `make signoff` runs `signoff run signoff/ldo.toml` and `signoff run signoff/bias.toml` on what `make` built. After it, `make droop` compares the droop of each sign-off run of the droop bench with the estimate dI x T_R / C_O and writes `build/ldo/droop.txt`.
+`make` runs three steps, which can also be run alone: `make size`, `make layout` and `make check`. `make check` runs the trips bench over 30 mismatch samples at tt and the window deck over 30 samples at every corner, and judges the invariants (`doc/checks.md`). It exits 1 when an invariant fails that `signoff/pending` does not list. After a change to `build/ldo/sizes.tcl`, `make netlist` writes the netlists and the trip points at the sizing corners again without sizing anything, and `make layout TILE="output_cap fast_loop"` tiles only the named scripts of `layout/`. `make check SAMPLES=0` judges the invariants without the mismatch draw. The planted faults use these to rebuild only what they touch (`doc/faults.md`). `make test` includes the audit of `signoff/pending`, which reads the invariants report, so it needs a `make` first. The audit also reads `build/ldo/droop.txt` and counts the droop estimate as open until `make signoff` and `make droop` have written it with every corner within bounds. `make mixed` runs the DB loop at tt, the TPM and the DB replicas at transistor level with the controller's Verilog through ngspice's d_cosim, and writes `build/ldo/mixed.txt`, which `make test` judges. `make signoff` runs `signoff run signoff/ldo.toml` and `signoff run signoff/bias.toml` on what `make` built. After it, `make droop` compares the droop of each sign-off run of the droop bench with the estimate dI x T_R / C_O and writes `build/ldo/droop.txt`.
 
 Results of `make` are in `build/ldo/`:
 

@@ -171,19 +171,21 @@ Both paths together come to 0.86 ohm at worst in terms of the whole load. Note t
 
 ## Droop and overshoot benches
 
-`benches/droop.sp` and `benches/overshoot.sp` run on the extracted `fast_loop` with resistance, at the three sign-off corners. Each finds its own start in its control block:
+`benches/droop.sp` and `benches/overshoot.sp` run on the extracted `fast_loop` with resistance, at the three sign-off corners. Each deck holds three circuits, chosen by the parameter `circuit` and rebuilt with `alterparam` and `reset` in the control block, so that only the fast loop is carried through the transient:
 
-1. The bias generator's operating point, with the fast loop off, gives IB_TPM, which a source then carries into VTBN. The generator is then disabled through EN.
-2. An operating point at the top code, where every unit is on with VOUT held at VAREF, gives one unit's current. The code state is the number of units that the pre-step load holds on, and the assist is to supply the rest.
+1. The bias generator alone, with its TPM load, gives IB_TPM, which a source then carries into VTBN.
+2. The fast loop at the top code, where every unit is on with VOUT held at VAREF, gives one unit's current through the cell's own straps. The code state is the number of units that the pre-step load holds on, and the assist is to supply the rest.
 3. A second quantizer with its own drivers and with its step legs set by sources finds Q for that code state, as the trips bench does, by the driver of the comparator being placed. The fast loop's own legs follow its drivers and latch, which a DC search cannot step through.
-4. VOUT is held by a switch, starts at 0.87 V and comes down to VAREF in 1 ns, so that every comparator arrives on its falling branch. The current through the switch at 5.4 ns sets the assist source that holds VOUT there.
-5. The switch opens at 5.5 ns and the load steps at 6 ns, in 100 ps. The run ends 50 ns after the edge.
+4. The fast loop again, with Q set and the code state loaded by initial conditions: VG low and the step leg on for each unit of the state, VG high and the leg off for the rest. VOUT is held by a switch at VAREF, and the current through the switch at 5.4 ns sets the assist source that holds it there.
+5. The switch opens at 5.5 ns and the load steps at 6 ns, in 100 ps. The run ends 20 ns after the edge. Just before the edge the deck counts the units whose gate is below VIN/2 and prints the count as held_units. When that count differs from the code state, the deck prints an error line, which fails the run.
+
+In the droop deck VOUT starts at 0.87 V and comes down to VAREF in 1 ns, as in the earlier version of the bench. At 1 mA the code state has no unit on, so the start from above agrees with the initial conditions. Started at VAREF instead, the droop at tt came out 6.4 mV lower (113.2 against 119.6 mV), because the comparator outputs and VTBN still settle from the 0.87 V start when the load steps. We keep the start from above, which is the pessimistic one, so that the droop figures stay those of the sign-off runs before. In the overshoot deck VOUT is held at VAREF from the start, because a start from above would turn off the units of the code state.
 
 The assist amplifier is not built yet. In the droop bench a current source holds its pre-step current through the step, as the deck's title line says. In the overshoot bench the source stops with the load edge, standing in for the transient detector, which disables the assist at the first VG edge; that is optimistic by the detector's delay.
 
-Droop is VOUT just before the edge less its minimum after it, and the response time runs from the 10 % point of the load edge to that minimum. Overshoot is the maximum after the edge less VOUT before it.
+Droop is VOUT just before the edge less its minimum after it, and the response time runs from the 10 % point of the load edge to that minimum. Overshoot is the maximum after the edge less VOUT before it. Runs of both decks to 50 ns after the edge found the same extremes as the 20 ns runs at every corner, at most 5.41 ns after the edge.
 
-Several set-ups failed on the extracted cell before this one, and the deck's comments say why each choice was made. Switching the bias generator or the second quantizer off by their supplies leaves nodes floating, and the operating points at ss_cold then did not converge. Powering VIN up during the run left VTBN and VTB settling for many ns, because their gate loads are large and their currents small. Two voltage sources in series on the held VOUT slowed every run many times over. A comparator 7 mV past its trip point takes some ns to switch, so the step comes 5 ns after VOUT reaches VAREF.
+Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one of three extractions of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping.
 
 ### Results
 

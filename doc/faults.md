@@ -21,65 +21,30 @@ The entry is not in `signoff/ldo.toml` yet. Sign-off's faults check needs every 
 
 ## CMP1 and CMP2 swapped
 
-The patch swaps the sense leaf counts of CMP1 and CMP2 after sizing, so CMP1 gets 19 leaves and CMP2 gets 15. Every comparator has the same 4 pull-down leaves and one step leg, so this swaps their W_P/W_N ratios and nothing else. The table below is the trips bench on the patched netlist at every corner of `tests/cases/ldo.tcl` (schematic). As in the sizing run, the toggling comparator of each code state is placed at the window centre (793 mV) by VTB, so a value of 793.00 marks it.
+The patch swaps the sense leaf counts of CMP1 and CMP2 in the written sizes, so CMP1 gets 17 leaves and CMP2 gets 14. Every comparator has the same 4 pull-down leaves and one step leg, so this swaps their W_P/W_N ratios and nothing else. The table below is the trips bench at the sign-off corners on the netlists that `make netlist` wrote from the patched sizes (schematic), from a copy of the tree on 2026-12-21. As in the sizing run, the toggling comparator of each code state is placed at the window centre by VTB.
 
-In code states 0, 1, 3 and 4 the stronger device now sits at CMP1, and its trip point lies 11.7 to 19.0 mV below CMP2's instead of above it. In code state 2, where VOUT sits between CMP1 and CMP2 with the legs of CMP0 and CMP1 on, the two trip points end up within 0.8 to 1.3 mV of each other with CMP1 below. The step next to VAREF (the least over code states 1 to 3) falls from 21.50 to 32.77 mV on the clean netlist to -1.27 to -0.81 mV, and the smallest step from 10.62 mV (ff_cold) to -19.01 mV (ss_hot).
+In code states 0, 1, 3 and 4 the stronger device now sits at CMP1, and its trip point lies 12.8 to 28.2 mV below CMP2's instead of above it. In code state 2, where VOUT sits between CMP1 and CMP2 with the legs of CMP0 and CMP1 on, the two trip points end up within 1.6 to 3.2 mV of each other. Over the ten sizing corners the smallest step runs from -14.09 mV (ss_cold) to -28.21 mV (ff_hot), against a least step of 10.03 mV on the clean netlists.
 
-`make layout` and `make check` on the same patched copy reported the monotonic invariant failed, with its worst step of -19.02 mV at ss_hot (the check works from the table's values rounded to 0.01 mV, the bench's own figure is -19.01 mV) (code state 3, CMP1 to CMP2) and a smallest step between -17.38 and -12.90 mV in each of the 30 mismatch samples at tt. The check exits 1 because no row lists that invariant.
+`make check SAMPLES=0` on the same copy reported the monotonic invariant failed, worst -28.21 mV at ff_hot (code state 3, CMP1 to CMP2), and exited 1 because no row lists that invariant. `make netlist` and the check together took 150 s on 8 cores and 5.7 CPU-minutes, where the entry's former `make size` and full check took about 40.
 
 Whether the swap also breaks the ripple row depends on where the DB controller leaves Q at each load, which needs the steady bench. In every code state the thermometer order is broken: with VOUT between the two trip points, CMP1 reads above and CMP2 below, so unit 2 is on while unit 1 is off. The ripple entry stays listed until the steady bench can show it at 0.5, 5 and 9 mA.
 
-The table comes from `make size` in a copy of the tree with the patch applied (`patch -p1 < tests/faults/swap_cmp12.patch`), run on 2026-12-20. That was before the trip-point modulator and the bias generator existed, with VTB and VTBN from the bench's own sources and 4 uA pull-downs, so the values differ from the present design. The patch now sits before the range check of Q, and sign-off's faults check catches it on the present design. It is `build/ldo/trips.txt` of that copy, with the last column added. Values are in mV.
+Values are in mV.
 
 | Corner | State | CMP0 | CMP1 | CMP2 | CMP3 | CMP1 - CMP2 |
 |---|---|---|---|---|---|---|
-| tt | 0 | 793.00 | 764.62 | 778.66 | 751.75 | -14.04 |
-| tt | 1 | 836.78 | 793.00 | 807.06 | 780.12 | -14.06 |
-| tt | 2 | 822.69 | 792.01 | 793.00 | 766.07 | -0.99 |
-| tt | 3 | 849.70 | 818.97 | 834.15 | 793.00 | -15.18 |
-| tt | 4 | 849.70 | 818.97 | 834.15 | 805.13 | -15.18 |
-| ss_cold | 0 | 793.00 | 769.12 | 780.90 | 758.39 | -11.78 |
-| ss_cold | 1 | 829.86 | 793.00 | 804.80 | 782.25 | -11.80 |
-| ss_cold | 2 | 818.04 | 792.10 | 793.00 | 770.47 | -0.90 |
-| ss_cold | 3 | 840.64 | 814.66 | 827.45 | 793.00 | -12.79 |
-| ss_cold | 4 | 840.64 | 814.66 | 827.45 | 803.05 | -12.79 |
-| ff_hot | 0 | 793.00 | 758.12 | 775.44 | 742.13 | -17.32 |
-| ff_hot | 1 | 846.59 | 793.00 | 810.34 | 776.99 | -17.34 |
-| ff_hot | 2 | 829.23 | 791.77 | 793.00 | 759.67 | -1.23 |
-| ff_hot | 3 | 862.64 | 825.13 | 843.71 | 793.00 | -18.58 |
-| ff_hot | 4 | 862.64 | 825.13 | 843.71 | 808.07 | -18.58 |
-| ss_hot | 0 | 793.00 | 757.34 | 775.02 | 741.05 | -17.68 |
-| ss_hot | 1 | 847.85 | 793.00 | 810.71 | 776.69 | -17.71 |
-| ss_hot | 2 | 830.11 | 791.73 | 793.00 | 759.00 | -1.27 |
-| ss_hot | 3 | 864.21 | 825.77 | 844.79 | 793.00 | -19.02 |
-| ss_hot | 4 | 864.21 | 825.77 | 844.79 | 808.34 | -19.02 |
-| ff_cold | 0 | 793.00 | 769.40 | 781.05 | 758.78 | -11.65 |
-| ff_cold | 1 | 829.48 | 793.00 | 804.66 | 782.37 | -11.66 |
-| ff_cold | 2 | 817.80 | 792.19 | 793.00 | 770.72 | -0.81 |
-| ff_cold | 3 | 840.15 | 814.49 | 827.13 | 793.00 | -12.64 |
-| ff_cold | 4 | 840.15 | 814.49 | 827.13 | 803.01 | -12.64 |
-| ff_hot_low | 0 | 793.00 | 758.12 | 775.44 | 742.13 | -17.32 |
-| ff_hot_low | 1 | 846.56 | 793.00 | 810.34 | 776.99 | -17.34 |
-| ff_hot_low | 2 | 829.20 | 791.74 | 793.00 | 759.67 | -1.26 |
-| ff_hot_low | 3 | 862.61 | 825.10 | 843.68 | 793.00 | -18.58 |
-| ff_hot_low | 4 | 862.61 | 825.10 | 843.68 | 808.04 | -18.58 |
-| sf | 0 | 793.00 | 764.76 | 778.74 | 751.95 | -13.98 |
-| sf | 1 | 836.53 | 792.99 | 806.99 | 780.17 | -14.00 |
-| sf | 2 | 822.52 | 792.01 | 793.00 | 766.20 | -0.99 |
-| sf | 3 | 849.40 | 818.84 | 833.94 | 793.00 | -15.10 |
-| sf | 4 | 849.40 | 818.84 | 833.94 | 805.07 | -15.10 |
-| fs | 0 | 793.00 | 764.48 | 778.59 | 751.55 | -14.11 |
-| fs | 1 | 837.02 | 793.00 | 807.13 | 780.06 | -14.13 |
-| fs | 2 | 822.86 | 792.01 | 793.00 | 765.95 | -0.99 |
-| fs | 3 | 850.00 | 819.10 | 834.35 | 792.99 | -15.25 |
-| fs | 4 | 850.00 | 819.10 | 834.35 | 805.19 | -15.25 |
-| ss_passive | 0 | 793.00 | 764.37 | 778.53 | 751.39 | -14.16 |
-| ss_passive | 1 | 837.17 | 793.00 | 807.18 | 780.02 | -14.18 |
-| ss_passive | 2 | 822.96 | 791.99 | 793.00 | 765.85 | -1.01 |
-| ss_passive | 3 | 850.19 | 819.17 | 834.48 | 793.00 | -15.31 |
-| ss_passive | 4 | 850.19 | 819.17 | 834.48 | 805.21 | -15.31 |
-| ff_passive | 0 | 793.00 | 764.88 | 778.80 | 752.11 | -13.92 |
-| ff_passive | 1 | 836.37 | 793.00 | 806.94 | 780.22 | -13.94 |
-| ff_passive | 2 | 822.41 | 792.03 | 793.00 | 766.29 | -0.97 |
-| ff_passive | 3 | 849.19 | 818.77 | 833.80 | 793.00 | -15.03 |
-| ff_passive | 4 | 849.19 | 818.77 | 833.80 | 805.05 | -15.03 |
+| tt | 0 | 780.48 | 747.56 | 765.31 | 733.74 | -17.75 |
+| tt | 1 | 837.63 | 781.41 | 799.21 | 767.59 | -17.80 |
+| tt | 2 | 819.37 | 783.21 | 780.95 | 749.35 | 2.26 |
+| tt | 3 | 851.77 | 815.57 | 835.08 | 781.68 | -19.51 |
+| tt | 4 | 851.77 | 815.57 | 835.08 | 800.43 | -19.51 |
+| ss_cold | 0 | 782.73 | 758.93 | 771.77 | 748.90 | -12.84 |
+| ss_cold | 1 | 823.74 | 783.22 | 796.07 | 773.18 | -12.85 |
+| ss_cold | 2 | 810.39 | 784.31 | 782.75 | 759.86 | 1.56 |
+| ss_cold | 3 | 834.03 | 807.91 | 822.00 | 783.43 | -14.09 |
+| ss_cold | 4 | 834.03 | 807.91 | 822.00 | 796.96 | -14.09 |
+| ff_hot | 0 | 770.54 | 722.96 | 748.55 | 703.06 | -25.59 |
+| ff_hot | 1 | 857.82 | 776.55 | 802.22 | 756.63 | -25.67 |
+| ff_hot | 2 | 830.03 | 777.60 | 774.45 | 728.85 | 3.15 |
+| ff_hot | 3 | 878.34 | 825.88 | 854.09 | 777.12 | -28.21 |
+| ff_hot | 4 | 878.34 | 825.88 | 854.09 | 804.06 | -28.21 |
