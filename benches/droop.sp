@@ -8,13 +8,6 @@
 .csparam iload1={iload1}
 * iteration counts that bound the run, the same as in every sizing deck
 .options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
-* A TPM leg whose switch is off leaves its inner node on a long PMOS
-* alone, which at ss_cold conducts a few fA, and some extractions of the
-* fast loop then gave a singular matrix at the step's first operating
-* point. The node has no name of its own, so no nodeset reaches it, and
-* 1e12 ohm to ground at every node gives it a path. It moved the droop at
-* ss_cold by 0.01 mV.
-.options rshunt=1e12
 
 * The deck holds three circuits, chosen by circuit and rebuilt by reset:
 * 1 the bias generator alone, 2 a second quantizer with its drivers for
@@ -142,9 +135,17 @@ echo ib_tpm = $&ib_tpm
 * One unit's current in the fast loop itself, whose straps it sees: at
 * the top code every trip point lies far above VAREF, so all four units
 * are on with VOUT held there
+* A TPM leg whose switch is off leaves its inner node on a long PMOS
+* alone, which at ss_cold conducts a few fA, and some extractions of the
+* fast loop then gave a singular matrix at its first operating point. The
+* node has no name of its own, so no nodeset reaches it, and 1e12 ohm to
+* ground at every node gives it a path; that moved the droop at ss_cold by
+* 0.01 mV. The option is set for the fast loop alone, because in the bias
+* circuit it sent Newton at tt off the nodeset's path into gmin stepping.
 alterparam circuit=3
 alterparam state=4
 reset
+option rshunt=1e12
 alter ibias dc=$&ib_tpm
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   alter vq$bit dc=$&vdd
@@ -189,6 +190,7 @@ echo q = $&code
 alterparam circuit=3
 alterparam state=$&state
 reset
+option rshunt=1e12
 alter ibias dc=$&ib_tpm
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   if bits[$bit] > 0

@@ -185,7 +185,7 @@ The assist amplifier is not built yet. In the droop bench a current source holds
 
 Droop is VOUT just before the edge less its minimum after it, and the response time runs from the 10 % point of the load edge to that minimum. Overshoot is the maximum after the edge less VOUT before it. Runs of both decks to 50 ns after the edge found the same extremes as the 20 ns runs at every corner, at most 5.41 ns after the edge.
 
-Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one of three extractions of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping.
+Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one of three extractions of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node, from the control block for the fast loop alone. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The option is kept out of the bias circuit, because there it sent Newton at tt off the nodeset's path and into gmin stepping. The bias operating point is the fragile one of these: the nodeset holds it at the three sign-off corners, with and without mismatch in the 30 samples of the trips bench, but it is a starting point and no more. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping.
 
 ### Results
 
