@@ -25,6 +25,13 @@ xdbc_1 dbc_load dbc_load 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xdbc_2 dbc_load dbc_load 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xdbc_3 dbc_load dbc_load 0 0 sg13_lv_nmos w=1u l=2u ng=1
 
+* The core has a zero-current state, and with the inner nodes of the
+* start-up pull-up chain at zero the noise node of one of its long PMOS
+* devices has no conductance, which ngspice reports as a singular matrix.
+* The nodeset starts both near the running state.
+.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
+.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
+
 .control
 set num_threads=1
 op

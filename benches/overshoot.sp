@@ -20,16 +20,19 @@ vref ref 0 {varef}
 
 .if (circuit == 1)
 * IB_TPM read into a copy of the TPM's VTBN diode. The core has a
-* zero-current state, and Newton from zero needs gmin stepping, so the
-* nodeset starts it near the running state at every corner.
+* zero-current state, and with the inner nodes of the start-up pull-up
+* chain at zero the noise node of one of its long PMOS devices has no
+* conductance, which ngspice reports as a singular matrix. The nodeset
+* starts both near the running state, which Newton then reaches at every
+* sign-off corner and over mismatch without gmin stepping.
 xb vin 0 vin amp tpm dbc 0 bias
 vamp amp 0 {vdd-0.45}
 vdbc dbc 0 0.35
 vsense tpm tpm_load 0
 xload0 tpm_load tpm_load 0 cmp_n
 xload1 tpm_load tpm_load 0 cmp_n
-.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6} v(xb.x)=0
-.nodeset v(xb.enb)=0 v(xb.na)=0.24 v(xb.pt)={vdd-0.2} v(xb.d2)=0.38 v(xb.s2)=0.075
+.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
+.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
 
 .elseif (circuit == 2)
 * Q for the code state, found as the trips bench does, with the step legs
@@ -199,8 +202,8 @@ foreach bit 11 10 9 8 7 6 5 4 3 2 1 0
   end
 end
 
-* The runs below take up to about 1300 time points each (the step at
-* ss_cold) and fail at 6000.
+* The step run takes 287 time points at each sign-off corner, and a run
+* that reaches 6000 fails.
 stop after 6000
 
 * the warm start alone gives the assist current that holds VOUT at VAREF

@@ -19,16 +19,19 @@ vref varef 0 {varef}
 
 .if (circuit == 1)
 * IB_TPM read into a copy of the TPM's VTBN diode. The core has a
-* zero-current state, and Newton from zero needs gmin stepping, so the
-* nodeset starts it near the running state at every corner.
+* zero-current state, and with the inner nodes of the start-up pull-up
+* chain at zero the noise node of one of its long PMOS devices has no
+* conductance, which ngspice reports as a singular matrix. The nodeset
+* starts both near the running state, which Newton then reaches at every
+* sign-off corner and over mismatch without gmin stepping.
 xb vin 0 vin amp tpm dbc 0 bias
 vamp amp 0 {vdd-0.45}
 vdbc dbc 0 0.35
 vsense tpm tpm_load 0
 xload0 tpm_load tpm_load 0 cmp_n
 xload1 tpm_load tpm_load 0 cmp_n
-.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6} v(xb.x)=0
-.nodeset v(xb.enb)=0 v(xb.na)=0.24 v(xb.pt)={vdd-0.2} v(xb.d2)=0.38 v(xb.s2)=0.075
+.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
+.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
 
 .else
 xq vout varef vtb vtbn 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 s0 s1 s2 s3 c0 c1 c2 c3 quantizer

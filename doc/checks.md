@@ -4,7 +4,7 @@ Sign-off judges DRC, LVS, extraction and the specification rows after extraction
 
 ## capstan check
 
-`make` runs the check after sizing and tiling, and `make check` runs it alone on what is already in `build/ldo`. It reads the trip-point table of the sizing run (`trips.txt`, every corner of the spec dict), runs the trips bench over the mismatch draw, reads the tiled power stage back from `mag/power_stage.mag`, and judges five invariants.
+`make` runs the check after sizing and tiling, and `make check` runs it alone on what is already in `build/ldo`. It reads the trip-point table of the sizing run (`trips.txt`, every corner of the spec dict), runs the trips bench over the mismatch draw, reads the tiled power stage back from `mag/power_stage.mag`, and judges five invariants. `make check SAMPLES=0` (`capstan check -samples 0`) leaves out the draw, so the trip points come from `trips.txt` alone and the window deck runs only its nominal point at each corner. The planted swap of CMP1 and CMP2 uses it after `make netlist` has written `trips.txt` again from the patched sizes.
 
 | Invariant | Holds when | Read from |
 |---|---|---|
