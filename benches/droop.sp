@@ -84,6 +84,10 @@ iassist vin vout {iload0}
 * gate capacitance carries that into VTBN, which takes some ns to settle.
 * A comparator 7 mV past its trip point also takes some ns to switch, so
 * the step comes 5 ns after VOUT reaches VAREF.
+* On one of five extractions at ss_cold the fast loop's operating point
+* still needed gmin stepping, with no singular node named and with every
+* labelled node started near its solution; a start from VAREF needed it as
+* well there. That run gave the same droop as the other extractions.
 vforce force 0 pwl(0 0.87 1n {varef})
 shold force vout ctl 0 hold
 * 0.1 ohm keeps the held current above the node-voltage tolerance

@@ -61,7 +61,7 @@ First review
      - high
      - About 30 transient runs of 8 minutes each are 240 core-minutes, or 120 minutes on 2 cores, and a single 2.5 us step run alone would take about 36 minutes.
      - The step bench is split into droop, overshoot and recovery, regulation runs short warm-started load points, and each run has a budget of 3 core-minutes (10 for recovery).
-     - ``doc/runtime.md`` records ``make``, ``make test`` and the sign-off run on 8 and on 2 cores. The transient benches that carry most of the budget are not built yet, so the budget itself is not shown.
+     - ``doc/runtime.md`` gives the CPU time of every sign-off item and of ``.ci/run`` on 8 and on 2 cores. Each droop and overshoot run now takes 23 to 27 CPU-seconds, against its 3 core-minutes. The steady, regulation and recovery benches are not built yet (``ldo:spec:ripple``, ``ldo:spec:load_regulation``, ``ldo:spec:recovery``), so the budget is not shown whole.
    * - DR-10
      - medium
      - 200 pF needs about 24 MIM devices and 139,000 um2 of Metal5, which is 87 % of the 160,000 um2 area row, while a finished tile allows at most 60 % Metal5.

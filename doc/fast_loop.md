@@ -185,19 +185,19 @@ The assist amplifier is not built yet. In the droop bench a current source holds
 
 Droop is VOUT just before the edge less its minimum after it, and the response time runs from the 10 % point of the load edge to that minimum. Overshoot is the maximum after the edge less VOUT before it. Runs of both decks to 50 ns after the edge found the same extremes as the 20 ns runs at every corner, at most 5.41 ns after the edge.
 
-Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one of three extractions of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node, from the control block for the fast loop alone. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The option is kept out of the bias circuit, because there it sent Newton at tt off the nodeset's path and into gmin stepping. The bias operating point is the fragile one of these: the nodeset holds it at the three sign-off corners, with and without mismatch in the 30 samples of the trips bench, but it is a starting point and no more. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping.
+Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback, with one exception given at the end of this paragraph. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one extraction of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node, from the control block for the fast loop alone. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The option is kept out of the bias circuit, because there it sent Newton at tt off the nodeset's path and into gmin stepping. The bias operating point is the fragile one of these: the nodeset holds it at the three sign-off corners, with and without mismatch in the 30 samples of the trips bench, but it is a starting point and no more. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping. The exception is the droop deck at ss_cold, whose two operating points of the fast loop with VOUT at 0.87 V needed gmin stepping on one of the five extractions seen (that of the 2-core CI run of 2a9731d), though not on the other four. ngspice named no singular node there, and neither a start of VTB and VTBN from the search circuit, a longer Newton count, other pivot tolerances, leaving out the initial conditions nor a start from VAREF helped. The run with gmin stepping gave 190.48 mV, the same as the other extractions, so the fallback moves no figure, but it is still a fallback.
 
 ### Results
 
-From `signoff run signoff/ldo.toml` on 2026-12-21 (droop) and `signoff sim signoff/ldo.toml overshoot` on the same build (overshoot), extracted with resistance, on the 8-core machine. C_O is the corner's own: 202.8 pF at tt, 182.5 pF at ss_cold (cap_bcs) and 223.0 pF at ff_hot (cap_wcs).
+Both versions of the decks were run on one extraction of the fast loop, that of `signoff run signoff/ldo.toml` on 7793441 on 2026-12-21. The former decks ran inside that sign-off run, and the present ones (2a9731d) were run by hand on its decks and cells afterwards. C_O is the corner's own: 202.8 pF at tt, 182.5 pF at ss_cold (cap_bcs) and 223.0 pF at ff_hot (cap_wcs).
 
-| Corner | Droop (mV) | Response (ns) | Overshoot (mV) | Code state at 9 mA |
-|---|---|---|---|---|
-| tt | 111.4 | 3.11 | 90.9 | 2 (1 unit held) |
-| ss_cold | 181.5 | 4.28 | 87.6 | 3 (no unit held) |
-| ff_hot | 66.8 | 1.81 | 96.7 | 1 (1 unit held) |
+| Corner | Droop (mV), former / present | Response (ns) | Overshoot (mV) | Overshoot peak after the edge (ns) | Code state at 9 mA, units held |
+|---|---|---|---|---|---|
+| tt | 119.60 / 119.61 | 3.31 / 3.31 | 70.5 / 115.9 | 28.7 / 5.0 | 2, held 0 / 2 |
+| ss_cold | 189.90 / 190.50 | 4.54 / 4.51 | 83.4 / 104.3 | 45.4 / 5.4 | 3, held 0 / 3 |
+| ff_hot | 74.27 / 74.28 | 2.11 / 2.11 | 62.3 / 103.2 | 45.2 / 4.8 | 1, held 0 / 1 |
 
-The overshoot bench prints the code state that the 9 mA load needs and the number of units that the warm start actually held on (held_units, from the assist current). At tt and ss_cold the warm start did not bring up the code state. The comparators that must turn on sit only 3 to 10 mV above VAREF, and in 3 ns at 4 mV below VAREF they did not switch, so the assist source carried the load instead. The overshoot figures at those two corners therefore start from the wrong state, and only the one at ff_hot is the measurement meant. The overshoot row is a stretch row and gates nothing.
+Droop and its response time agree within 0.61 mV and 0.03 ns. The overshoot does not, and should not. The former warm start held none of the units of the 9 mA code state at any corner, so the assist source carried the whole load and was cut at the edge, and VOUT rose slowly for tens of ns. The present deck holds the code state, and the units turn off within 5.4 ns of the edge. The overshoot row is a stretch row and gates nothing. The sign-off run of the 8-core CI on 3e2bb59, on its own extraction, gave 119.62, 190.48 and 74.28 mV of droop and held the code state at every corner.
 
 The droop row (at most 150 mV) holds at tt and ff_hot and is missed at ss_cold by 31.5 mV, so ldo:spec:droop stays listed. Since then the DREF window has moved 6.6 mV down to close it over mismatch (`doc/db_controller.md`), and a later sign-off run of the same day gives 119.6, 190.5 and 74.3 mV at tt, ss_cold and ff_hot. The aim of 135 mV is missed by 46.5 mV. In a schematic run of the same bench on 2026-12-21 with an ideal 180 pF, the droop at ss_cold was 139 mV, so extraction costs about 43 mV there. To see where the time goes, probes of C0, the driver's nets and VG0 were added to a copy of the sign-off deck at ss_cold of an earlier version of the bench (a 2 ns warm start, 184.3 mV), and the deck was run once on 2026-12-21. VOUT crossed CMP0's effective trip point 0.12 ns after the edge, and then:
 
