@@ -7,7 +7,10 @@
 * generator alone, which gives IB_TPM, and 2 the quantizer with its drivers.
 * A bias generator left in the second circuit, on or with its supply off,
 * sends the operating points of the Q search through gmin stepping or the
-* transient fallback.
+* transient fallback. Lines left out by .if still draw their mismatch, so
+* the quantizer's block comes first, and the random numbers start again
+* from the run's seed before the second circuit is built. A mismatch sample
+* then draws the values it drew when both blocks were one circuit.
 .param circuit=1
 .csparam vdd={vdd}
 .csparam varef={varef}
@@ -17,23 +20,7 @@
 vin vin 0 {vdd}
 vref varef 0 {varef}
 
-.if (circuit == 1)
-* IB_TPM read into a copy of the TPM's VTBN diode. The core has a
-* zero-current state, and with the inner nodes of the start-up pull-up
-* chain at zero the noise node of one of its long PMOS devices has no
-* conductance, which ngspice reports as a singular matrix. The nodeset
-* starts both near the running state, which Newton then reaches at every
-* sign-off corner and over mismatch without gmin stepping.
-xb vin 0 vin amp tpm dbc 0 bias
-vamp amp 0 {vdd-0.45}
-vdbc dbc 0 0.35
-vsense tpm tpm_load 0
-xload0 tpm_load tpm_load 0 cmp_n
-xload1 tpm_load tpm_load 0 cmp_n
-.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
-.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
-
-.else
+.if (circuit == 2)
 xq vout varef vtb vtbn 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 s0 s1 s2 s3 c0 c1 c2 c3 quantizer
 
 * The drivers load C0 to C3 and give the effective trip points, where each
@@ -70,6 +57,23 @@ ehalf half 0 vout 0 0.5
 .nodeset v(vtb)=0.4 v(vtbn)=0.4
 .endif
 
+.if (circuit == 1)
+* IB_TPM read into a copy of the TPM's VTBN diode. The core has a
+* zero-current state, and with the inner nodes of the start-up pull-up
+* chain at zero the noise node of one of its long PMOS devices has no
+* conductance, which ngspice reports as a singular matrix. The nodeset
+* starts both near the running state, which Newton then reaches at every
+* sign-off corner and over mismatch without gmin stepping.
+xb vin 0 vin amp tpm dbc 0 bias
+vamp amp 0 {vdd-0.45}
+vdbc dbc 0 0.35
+vsense tpm tpm_load 0
+xload0 tpm_load tpm_load 0 cmp_n
+xload1 tpm_load tpm_load 0 cmp_n
+.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
+.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
+.endif
+
 .control
 set num_threads=1
 * vectors made before the first analysis live in the const plot, which every later plot sees
@@ -79,6 +83,7 @@ op
 let ib_tpm = i(vsense)
 echo ib_tpm = $&ib_tpm
 alterparam circuit=2
+setseed $rndseed
 reset
 alter ibias dc=$&ib_tpm
 
