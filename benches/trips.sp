@@ -2,33 +2,53 @@
 * iteration counts that bound the run, the same as in every sizing deck
 .options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
 .param varef=0.800 vdref_l=0.7837 vdref_h=0.7891
-
-* Two circuits, chosen by circuit and rebuilt by reset: 1 the bias
-* generator alone, which gives IB_TPM, and 2 the quantizer with its drivers.
-* A bias generator left in the second circuit, on or with its supply off,
-* sends the operating points of the Q search through gmin stepping or the
-* transient fallback. Lines left out by .if still draw their mismatch, so
-* the quantizer's block comes first, and the random numbers start again
-* from the run's seed before the second circuit is built. A mismatch sample
-* then draws the values it drew when both blocks were one circuit.
-.param circuit=1
 .csparam vdd={vdd}
 .csparam varef={varef}
 .csparam vdref_l={vdref_l}
 .csparam vdref_h={vdref_h}
 
-vin vin 0 {vdd}
-vref varef 0 {varef}
-
-.if (circuit == 2)
 xq vout varef vtb vtbn 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 s0 s1 s2 s3 c0 c1 c2 c3 quantizer
 
 * The drivers load C0 to C3 and give the effective trip points, where each
 * unit's gate crosses VIN/2. Their step-leg outputs stay open, because the
 * bench sets the legs of each code state itself.
-xdrv vin 0 c0 c1 c2 c3 ds0 ds1 ds2 ds3 vg0 vg1 vg2 vg3 drivers
+xdrv vdrv 0 c0 c1 c2 c3 ds0 ds1 ds2 ds3 vg0 vg1 vg2 vg3 drivers
+vdrv vdrv 0 {vdd}
+* At ss_cold the off devices of a start from zero leave the driver nodes
+* without conductance, and every operating point of the search went through
+* gmin stepping. Newton starts from every unit off instead.
+.nodeset v(c0)={vdd} v(c1)={vdd} v(c2)={vdd} v(c3)={vdd}
+.nodeset v(xdrv.a0)=0 v(xdrv.a1)=0 v(xdrv.a2)=0 v(xdrv.a3)=0
+.nodeset v(xdrv.b0)={vdd} v(xdrv.b1)={vdd} v(xdrv.b2)={vdd} v(xdrv.b3)={vdd}
+.nodeset v(ds0)=0 v(ds1)=0 v(ds2)=0 v(ds3)=0
+.nodeset v(vg0)={vdd} v(vg1)={vdd} v(vg2)={vdd} v(vg3)={vdd}
+.nodeset v(vtb)=0.4 v(vtbn)=0.4
+vref varef 0 {varef}
 vout vout 0 0.8
+
+* The bias generator's IB_TPM output runs into a copy of the TPM's VTBN
+* diode, and fbias carries the same current into VTBN for the first
+* operating point, after which ibias holds it; with VTBN unbiased there,
+* that operating point at ss_cold needed the transient fallback. The
+* generator stays on through the run, because switched off by its supply
+* it leaves nodes floating. One circuit keeps the devices in the order in
+* which a mismatch sample draws them, which a second circuit rebuilt by
+* reset would not.
+* The core has a zero-current state, and with the inner nodes of the
+* start-up pull-up chain at zero the noise node of one of its long PMOS
+* devices has no conductance, which ngspice reports as a singular matrix.
+* The nodeset starts both near the running state.
+vin vin 0 {vdd}
+xb vin 0 vin amp tpm dbc 0 bias
+vamp amp 0 {vdd-0.45}
+vdbc dbc 0 0.35
+vsense tpm tpm_load 0
+xload0 tpm_load tpm_load 0 cmp_n
+xload1 tpm_load tpm_load 0 cmp_n
+fbias 0 vtbn vsense 1
 ibias 0 vtbn 0
+.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
+.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
 vq0 q0 0 0
 vq1 q1 0 0
 vq2 q2 0 0
@@ -46,33 +66,6 @@ vs1 s1 0 0
 vs2 s2 0 0
 vs3 s3 0 0
 ehalf half 0 vout 0 0.5
-* At ss_cold the off devices of a start from zero leave the driver nodes
-* without conductance, and every operating point of the search went through
-* gmin stepping. Newton starts from every unit off instead.
-.nodeset v(c0)={vdd} v(c1)={vdd} v(c2)={vdd} v(c3)={vdd}
-.nodeset v(xdrv.a0)=0 v(xdrv.a1)=0 v(xdrv.a2)=0 v(xdrv.a3)=0
-.nodeset v(xdrv.b0)={vdd} v(xdrv.b1)={vdd} v(xdrv.b2)={vdd} v(xdrv.b3)={vdd}
-.nodeset v(ds0)=0 v(ds1)=0 v(ds2)=0 v(ds3)=0
-.nodeset v(vg0)={vdd} v(vg1)={vdd} v(vg2)={vdd} v(vg3)={vdd}
-.nodeset v(vtb)=0.4 v(vtbn)=0.4
-.endif
-
-.if (circuit == 1)
-* IB_TPM read into a copy of the TPM's VTBN diode. The core has a
-* zero-current state, and with the inner nodes of the start-up pull-up
-* chain at zero the noise node of one of its long PMOS devices has no
-* conductance, which ngspice reports as a singular matrix. The nodeset
-* starts both near the running state, which Newton then reaches at every
-* sign-off corner and over mismatch without gmin stepping.
-xb vin 0 vin amp tpm dbc 0 bias
-vamp amp 0 {vdd-0.45}
-vdbc dbc 0 0.35
-vsense tpm tpm_load 0
-xload0 tpm_load tpm_load 0 cmp_n
-xload1 tpm_load tpm_load 0 cmp_n
-.nodeset v(xb.vbn)=0.24 v(xb.vbp)={vdd-0.4} v(xb.vcn)=0.5 v(xb.vcp)={vdd-0.6}
-.nodeset v(xb.pu0)={vdd-0.08} v(xb.pu1)={vdd-0.17} v(xb.pu2)={vdd-0.29}
-.endif
 
 .control
 set num_threads=1
@@ -82,9 +75,7 @@ let ib_tpm = 0
 op
 let ib_tpm = i(vsense)
 echo ib_tpm = $&ib_tpm
-alterparam circuit=2
-setseed $rndseed
-reset
+alter @fbias[gain] = 0
 alter ibias dc=$&ib_tpm
 
 let half_vdd = vdd/2

@@ -185,7 +185,7 @@ The assist amplifier is not built yet. In the droop bench a current source holds
 
 Droop is VOUT just before the edge less its minimum after it, and the response time runs from the 10 % point of the load edge to that minimum. Overshoot is the maximum after the edge less VOUT before it. Runs of both decks to 50 ns after the edge found the same extremes as the 20 ns runs at every corner, at most 5.41 ns after the edge.
 
-Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback, with one exception given at the end of this paragraph. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. The trips bench is split the same way, into the bias generator and the quantizer with its drivers. Lines that `.if` leaves out still draw their mismatch, so its quantizer block comes first and the seed is set again before the search circuit is built. Samples 1, 25 and 30 at tt then gave the figures of the former bench within 0.0002 mV; without that order every sample drew other values, and the least step over the 30 samples moved from 8.83 to 5.55 mV. At ss_cold the former bench found IB_TPM only by the transient fallback, 3.1354 uA against 3.1562 uA by Newton alone, and its step next to VAREF there moves from 24.41 to 24.47 mV. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one extraction of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node, from the control block for the fast loop alone. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The option is kept out of the bias circuit, because there it sent Newton at tt off the nodeset's path and into gmin stepping. The bias operating point is the fragile one of these: the nodeset holds it at the three sign-off corners, with and without mismatch in the 30 samples of the trips bench, but it is a starting point and no more. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping. The exception is the droop deck at ss_cold, whose two operating points of the fast loop with VOUT at 0.87 V needed gmin stepping on one of the five extractions seen (that of the 2-core CI run of 2a9731d), though not on the other four. ngspice named no singular node there, and neither a start of VTB and VTBN from the search circuit, a longer Newton count, other pivot tolerances, leaving out the initial conditions nor a start from VAREF helped. The run with gmin stepping gave 190.48 mV, the same as the other extractions, so the fallback moves no figure, but it is still a fallback.
+Every operating point of both decks converges by Newton alone, without gmin stepping, source stepping or the transient fallback, with one exception given at the end of this paragraph. The constant-gm core has a zero-current state, and from a start at zero Newton did not find the running state within its 100 iterations, so a `.nodeset` starts the bias generator near it. At ss_cold the off devices of a start from zero leave the driver nodes without conductance, which ngspice reported as a singular matrix, so the search circuit and the fast loop get a `.nodeset` of the state they are meant to be in. The trips bench at ss_cold gave the same figures to the last printed digit with and without them. The trips bench stays one circuit, because it runs over mismatch samples: a second circuit built by `reset` draws its mismatch after the first one's, so every sample drew other values, and the least step over the 30 samples moved from 8.83 to 5.55 mV. (signoff does not accept a `setseed` in a deck.) Its bias generator now stays on with its nodeset, and for the first operating point a current-controlled source carries IB_TPM into VTBN, which the former bench left at zero current there. All 30 samples at tt then gave the figures of the former bench within 0.0001 mV, with no fallback. At ss_cold the former bench found IB_TPM only by the transient fallback, 3.1354 uA against 3.1562 uA by Newton alone, and its step next to VAREF there moves from 24.41 to 24.47 mV. Keeping the generator in the circuit costs the trips bench about 8 CPU-seconds a run at tt. One more node needs more than a starting point. In a TPM leg whose switch is off, the inner node hangs on the long PMOS alone, which conducts a few fA at ss_cold, and one extraction of the fast loop gave a singular matrix there at the step circuit's first operating point. The node is a piece of an unlabelled net whose name changes with every extraction, so the droop and overshoot decks set `rshunt=1e12`, a path of 1e12 ohm to ground at every node, from the control block for the fast loop alone. On that extraction the droop at ss_cold moved from 190.49 to 190.48 mV, and the run needed no gmin stepping. The option is kept out of the bias circuit, because there it sent Newton at tt off the nodeset's path and into gmin stepping. The bias operating point is the fragile one of these: the nodeset holds it at the three sign-off corners, with and without mismatch in the 30 samples of the trips bench, but it is a starting point and no more. The former decks kept the disabled bias generator and the second quantizer in the transient, and every one of their operating points went through gmin stepping. The exception is the droop deck at ss_cold, whose two operating points of the fast loop with VOUT at 0.87 V needed gmin stepping on one of the five extractions seen (that of the 2-core CI run of 2a9731d), though not on the other four. ngspice named no singular node there, and neither a start of VTB and VTBN from the search circuit, a longer Newton count, other pivot tolerances, leaving out the initial conditions nor a start from VAREF helped. The run with gmin stepping gave 190.48 mV, the same as the other extractions, so the fallback moves no figure, but it is still a fallback.
 
 ### Results
 
