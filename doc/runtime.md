@@ -49,7 +49,7 @@ Each spec run was run again on its own from the decks that `signoff run --only s
 | fault swap_cmp12_invariant | | 385 | 80 |
 | faults check in all (`--only faults`) | | 559 | 155 |
 
-Every bench run stays far below its share of the budget. The trips bench takes 18 to 30 s a run and runs 33 times, which makes it the largest part of the spec check.
+Since 2a9731d the trips bench is one circuit again, with the bias generator on through the run (`doc/fast_loop.md`), which adds about 8 CPU-seconds a run at tt in a run by hand. Every bench run stays far below its share of the budget. The trips bench takes 18 to 30 s a run and runs 33 times, which makes it the largest part of the spec check.
 
 ## make and make test
 
