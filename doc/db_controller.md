@@ -82,9 +82,11 @@ The cell `db_replicas` holds one pair of replicas per comparator. A replica is m
 |---|---|---|
 | VIN, VSS | supply | |
 | VTB, VTBN | input | the quantizer's bias lines |
-| VDREF_H, VDREF_L | input | sources of the high and low replicas |
+| VDREF_H, VDREF_L | input | sources of the high and low replicas, each carries eight times IB_TPM while EN is high |
 | EN | input | T of the controller |
 | RH0 to RH3, RL0 to RL3 | output | high while VDREF_H or VDREF_L lies above the replica's trip point |
+
+Each DREF input feeds four replicas, each with a pull-down of four leaves at twice IB_TPM. VAREF, VDREF_H and VDREF_L must therefore come from buffered references. From the IB_TPM of the bias table (`build/ldo/bias.txt`), VAREF carries 6.3, 9.7 and 15.7 uA at ss_cold, tt and ff_hot, and each DREF input 25.3, 38.8 and 63.0 uA while T is high, so every 10 ohm of output resistance on the DREF sources moves the window down by about 0.6 mV at ff_hot whenever T rises. A tap of a few kohm on a resistor string would lower both levels by tens of mV, and every trip point that the controller places would sit that much lower.
 
 `layout/db_replicas.tcl` tiles the cell from the counts of `sizes.tcl` in eight rows, H0 to H3 and L0 to L3. Each row holds its comparator's leaves on the quantizer's tracks, the switches side by side, and past the right-hand buses the NAND and the inverter in four columns. In `signoff run signoff/ldo.toml` of 2026-12-21 the cell is 104.2 um by 38.4 um (4,001 um2), LVS matches 358 devices and 15 ports, and the extracted wiring is 418.5 fF. drc, lvs and pex pass on it and on `dbr_sw` (1.2 um by 2.4 um).
 

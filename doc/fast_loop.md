@@ -21,7 +21,7 @@ Each comparator CMPi is an inverter whose two halves are biased apart. The sense
 | Port | Direction | Use |
 |---|---|---|
 | VOUT | supply and input | sensed output, and the comparators' supply |
-| VAREF | input | source of the TPM replica and its legs |
+| VAREF | input | source of the TPM replica and its legs, carries twice IB_TPM |
 | VTB | output | gate of every sense PMOS, made by the TPM |
 | VTBN | input | bias current in (IB_TPM), gate of every pull-down and step leg |
 | VSS | supply | |
@@ -29,15 +29,17 @@ Each comparator CMPi is an inverter whose two halves are biased apart. The sense
 | S0 to S3 | input | step leg of CMPi on while Si is high |
 | C0 to C3 | output | high while VOUT is above the trip point of CMPi |
 
-The quantizer cell also holds the trip-point modulator, described in `doc/tpm.md`.
+The quantizer cell also holds the trip-point modulator, described in `doc/tpm.md`. VAREF must come from a buffered reference, like VDREF_H and VDREF_L (see the DB replicas in `doc/db_controller.md`).
 
 Every device is a whole number of leaves, so the block is tiled from three cells: `cmp_p` (sense PMOS, W = 0.5 um, L = 1 um), `cmp_n` (pull-down, W = 1 um, L = 2 um) and `cmp_x`. The last one is the step leg, an M_X device at VTBN (W = 1 um, L = 2 um) in series with an M_Y switch at Si (W = 1 um, L = 0.13 um). The long channels keep the mismatch of a 10 mV step near 2 mV (one sigma) at tt.
 
 ### Dynamic steps
 
-In code state k, units 0 to k-1 are on and VOUT sits between the trip points of CMP(k-1) and CMPk. These two must be about 20 mV apart, and every other pair about 10 mV. We get this by switching on the step leg of every comparator whose unit is on. The extra pull-down raises that comparator's trip point by about 10 mV, so the pair that brackets VOUT is pulled apart and every other pair moves together. Each comparator therefore has about 10 mV of hysteresis.
+In code state k, units 0 to k-1 are on and VOUT sits between the trip points of CMP(k-1) and CMPk. These two must be at least 20 mV apart and every other pair at least 10 mV. The cold corners set the sizes, and at the hot corners the steps are about twice as wide (see Results). We get this by switching on the step leg of every comparator whose unit is on. The extra pull-down raises that comparator's trip point, so the pair that brackets VOUT is pulled apart and every other pair moves together. Over the three sign-off corners the leg raises a trip point by 13.5 mV (ss_cold, CMP3) to 33.6 mV (ff_hot, CMP0), and by 18.8 to 23.3 mV at tt, and that shift is also the comparator's hysteresis. These figures are the wide step less the narrow step of each pair in `build/ldo/trips.txt`, from `make` on fd59ec6 on 2026-12-22.
 
 Note that legs switched only by the neighbouring code bits cannot do this. CMP(k-1) and CMPk both see the code bit above them set and the bit below them clear, so any leg switched by those bits moves both alike and the gap between them keeps its base value. The leg must know its own comparator's state, which is why Si is the comparator's own code bit after the driver.
+
+At power-up all four units are on, and VOUT follows VIN until the bias generator has settled (see `doc/bias.md`) and VTB has come down, because every comparator reads VOUT as low until IB_TPM flows.
 
 ### Sizing
 
@@ -50,7 +52,7 @@ The tool sizes the fast loop in this order, each step on the results of the one 
 5. The TPM's replica and the split of Q (see `doc/tpm.md`), at those currents.
 6. The comparators, by the rules below, at those currents.
 
-The steps are solved from DC sweeps of VOUT. Per corner and per candidate size, a deck holds the two comparators of a pair and the trip-point modulator. VTBN comes from the TPM's diode of two cmp_n leaves fed with the bias generator's IB_TPM current at that corner, so each pull-down of four leaves carries twice that current. The deck then searches Q with VOUT at the centre of the DREF window (0.793 V) to place the lower comparator's trip point there within one step of Q. Last, it sweeps VOUT and reads each trip point where Ci crosses VOUT/2.
+The steps are solved from DC sweeps of VOUT. Per corner and per candidate size, a deck holds the two comparators of a pair and the trip-point modulator. VTBN comes from the TPM's diode of two cmp_n leaves fed with the bias generator's IB_TPM current at that corner, so each pull-down of four leaves carries twice that current. The deck then searches Q with VOUT at the centre of the DREF window (786.4 mV, the mean of vdref_l and vdref_h of the spec case) to place the lower comparator's trip point there within one step of Q. Last, it sweeps VOUT and reads each trip point where Ci crosses VOUT/2.
 
 1. CMP0 gets 12 sense leaves and every comparator 4 pull-down leaves.
 2. The sense count of CMP1, CMP2 and CMP3 in turn is the smallest count, found by bisection, whose narrow step to the comparator above is at least 10 mV at every corner with every leg off.

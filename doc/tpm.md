@@ -45,23 +45,23 @@ Code states 0 to 3 are all required at every corner, which covers loads up to th
 
 ## Q range table
 
-The tool writes the table to `build/ldo/tpm.txt`. A shift is a trip point less the window centre (793 mV). The LSB effects are CMP0's trip-point moves from fine DC sweeps, the carry is VTB's jump at the carry from the fine legs to the first coarse leg, and Q0 to Q3 are the codes that the trips bench found for code states 0 to 3.
+The tool writes the table to `build/ldo/tpm.txt`. A shift is a trip point less the window centre, 786.4 mV for the spec case (the mean of vdref_l and vdref_h). The LSB effects are CMP0's trip-point moves from fine DC sweeps, the carry is VTB's jump at the carry from the fine legs to the first coarse leg, and Q0 to Q3 are the codes that the trips bench found for code states 0 to 3.
 
-From `make` on 2026-12-21 with tests/cases/ldo.tcl (schematic), with the pull-down current of five mirror units:
+From `make` on fd59ec6 on 2026-12-22 with tests/cases/ldo.tcl (schematic), with the pull-down current of five mirror units:
 
 | Corner | Shift at Q = 0 (mV) | Shift at Q = 4095 (mV) | Carry jump of VTB (mV) | Largest LSB (mV) | Smallest LSB (mV) | Q, state 0 | Q, state 1 | Q, state 2 | Q, state 3 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -29.60 | 97.61 | 1.555 | 0.185 | 0.010 | 125 | 223 | 373 | 517 |
-| ss_cold | -17.00 | 75.74 | 1.075 | 0.138 | 0.007 | 95 | 185 | 319 | 450 |
-| ff_hot | -47.27 | 131.36 | 2.290 | 0.239 | 0.014 | 127 | 243 | 412 | 575 |
-| ss_hot | -33.53 | 122.91 | 1.765 | 0.195 | 0.013 | 127 | 244 | 409 | 570 |
-| ff_cold | -24.94 | 81.99 | 1.260 | 0.162 | 0.009 | 107 | 201 | 342 | 479 |
-| ff_hot_low | -47.22 | 129.92 | 2.282 | 0.240 | 0.013 | 159 | 270 | 438 | 604 |
-| sf | -30.85 | 96.63 | 1.560 | 0.186 | 0.010 | 122 | 223 | 368 | 512 |
-| fs | -28.33 | 98.43 | 1.547 | 0.184 | 0.009 | 127 | 223 | 378 | 524 |
-| ss_passive | -26.93 | 100.70 | 1.541 | 0.180 | 0.010 | 110 | 211 | 357 | 508 |
-| ff_passive | -31.54 | 94.53 | 1.539 | 0.184 | 0.009 | 133 | 236 | 384 | 538 |
+| tt | -23.00 | 104.21 | 1.554 | 0.185 | 0.009 | 86 | 177 | 314 | 447 |
+| ss_cold | -10.40 | 82.34 | 1.075 | 0.138 | 0.007 | 44 | 127 | 246 | 360 |
+| ff_hot | -40.67 | 137.96 | 2.290 | 0.239 | 0.014 | 95 | 204 | 359 | 511 |
+| ss_hot | -26.93 | 129.51 | 1.765 | 0.195 | 0.013 | 95 | 201 | 353 | 507 |
+| ff_cold | -18.34 | 88.59 | 1.261 | 0.162 | 0.009 | 63 | 151 | 274 | 394 |
+| ff_hot_low | -40.62 | 136.52 | 2.282 | 0.240 | 0.013 | 127 | 231 | 385 | 543 |
+| sf | -24.25 | 103.23 | 1.560 | 0.186 | 0.010 | 83 | 173 | 309 | 443 |
+| fs | -21.73 | 105.03 | 1.546 | 0.184 | 0.009 | 89 | 181 | 319 | 447 |
+| ss_passive | -20.33 | 107.30 | 1.541 | 0.180 | 0.010 | 72 | 163 | 300 | 434 |
+| ff_passive | -24.94 | 101.13 | 1.539 | 0.184 | 0.009 | 95 | 191 | 322 | 458 |
 
-The replica has 8 cmp_p leaves, five fine bits and seven coarse bits. One coarse leg carries at least 36.0 fine legs (ff_cold), so the 31 fine legs of bits 0 to 4 reach at most 0.860 of one coarse leg. Every corner needs codes between 95 and 604, so the needed shift lies well inside the range of Q at both ends. The largest LSB effect is 0.240 mV (ff_hot_low, at Q = 0), and VTB's own move from an operating point is 0.237 mV there, which `tests/tpm.test` compares at every corner.
+The replica has 8 cmp_p leaves, five fine bits and seven coarse bits. One coarse leg carries at least 36.0 fine legs (ff_cold), so the 31 fine legs of bits 0 to 4 reach at most 0.860 of one coarse leg. Every corner needs codes between 44 (ss_cold, state 0) and 543 (ff_hot_low, state 3). At the top the range of Q reaches far past that, but at the bottom CMP0 at Q = 0 trips only 10.40 mV below the centre at ss_cold, 0.40 mV more than the range check asks for. The largest LSB effect is 0.240 mV (ff_hot_low, at Q = 0), and VTB's own move from an operating point is 0.237 mV there, which `tests/tpm.test` compares at every corner.
 
-The carry from bit 4 to bit 5 is monotonic but not even. Because the fine legs add up to less than one coarse leg, VTB jumps by 1.1 to 2.3 mV from Q = 31 to 32, several LSBs at once. The same step, in coarse legs, comes back wherever the five low bits roll over, and only the first roll-over is simulated. The jump is the price of keeping the ladder monotonic at every corner, and it is well inside the 6 mV window. A narrower window would need the fine legs matched more closely to the coarse leg.
+The carry from bit 4 to bit 5 is monotonic but not even. Because the fine legs add up to less than one coarse leg, VTB jumps by 1.1 to 2.3 mV from Q = 31 to 32, several LSBs at once. The same step, in coarse legs, comes back wherever the five low bits roll over, and only the first roll-over is simulated. The jump is the price of keeping the ladder monotonic at every corner, and it is well inside the 5.4 mV window. A narrower window would need the fine legs matched more closely to the coarse leg.
